@@ -1,0 +1,42 @@
+.subckt drivers clk clk_latch clk_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in
++ t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb sel selb dec dec_logic vdd vss
+
+* latch clock
+xclk_latch clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4 $ _4 for tens of fF of strongarm clock
+
+* logic clock delay
+* Two rc sections of kit passives make the 10 ns, because a chain of delay
+* cells cost most of the channel's simulation time. Keep logic wiring off the
+* rc nodes, which slew for 13 to 25 ns.
+xdelay_in clk vss vss vdd vdd delay_drive sky130_fd_sc_hd__buf_1 $ isolates clk from the rc load
+xrdelay1 delay_drive delay1 vss sky130_fd_pr__res_high_po w=1 l=213 $ about 70 kohm
+xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 5 ns to half swing with xrdelay1
+xdelay_mid delay1 vss vss vdd vdd delay_restore sky130_fd_sc_hd__buf_1 $ restores the edge
+xrdelay2 delay_restore delay2 vss sky130_fd_pr__res_high_po w=1 l=213
+xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xdelay_out delay2 vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_2 $ _2 drives the bridge and wiring
+
+* switch drive pairs
+* The true output passes one more inverter than the complement, which keeps
+* the pair within about one gate delay without a matching network.
+xtrue_t0 trim_in0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2 $ _2 for switch gates and wiring
+xcomp_t0 trim_in0 vss vss vdd vdd t0b sky130_fd_sc_hd__inv_2
+xtrue_t1 trim_in1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
+xcomp_t1 trim_in1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_2
+xtrue_t2 trim_in2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
+xcomp_t2 trim_in2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_2
+xtrue_t3 trim_in3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
+xcomp_t3 trim_in3 vss vss vdd vdd t3b sky130_fd_sc_hd__inv_2
+xtrue_t4 trim_in4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
+xcomp_t4 trim_in4 vss vss vdd vdd t4b sky130_fd_sc_hd__inv_2
+xtrue_t5 trim_in5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
+xcomp_t5 trim_in5 vss vss vdd vdd t5b sky130_fd_sc_hd__inv_2
+xtrue_half half_in vss vss vdd vdd half sky130_fd_sc_hd__buf_2
+xcomp_half half_in vss vss vdd vdd halfb sky130_fd_sc_hd__inv_2
+xtrue_sel sel_in vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
+xcomp_sel sel_in vss vss vdd vdd selb sky130_fd_sc_hd__inv_2
+
+* decision to logic
+xdec dec vss vss vdd vdd dec_logic sky130_fd_sc_hd__buf_1 $ _1 keeps the latch output load small
+
+.ends drivers
