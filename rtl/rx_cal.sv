@@ -1,0 +1,87 @@
+module rx_cal (
+    input  logic       clk_logic,
+    input  logic       en,
+    input  logic       dec,
+    output logic [5:0] trim,
+    output logic       half,
+    output logic       sel,
+    output logic       done,
+    output logic       det
+);
+
+    localparam int SETTLE_CYCLES = 3;
+    localparam int TRIM_BITS     = 6;
+
+    typedef enum logic [1:0] {
+        SETTLE,
+        SEARCH,
+        FINISHED
+    } state_t;
+
+    logic [1:0] enable_sync;
+    logic       running;
+    state_t     state;
+    logic [2:0] count;
+
+    // enable synchroniser
+    // en is asserted asynchronously and released on clk_logic, so a new rising
+    // edge always restarts from the reset code.
+    always_ff @(posedge clk_logic or negedge en) begin
+        if (!en)
+            enable_sync <= 2'b00;
+        else
+            enable_sync <= {enable_sync[0], 1'b1};
+    end
+
+    assign running = enable_sync[1];
+
+    always_ff @(posedge clk_logic or negedge en) begin
+        if (!en) begin
+            state <= SETTLE;
+            count <= 3'd0;
+            trim  <= 6'b100000;
+            half  <= 1'b0;
+            sel   <= 1'b0;
+            done  <= 1'b0;
+            det   <= 1'b0;
+        end else if (running) begin
+            case (state)
+
+                // settle
+                SETTLE: begin
+                    if (count == 3'(SETTLE_CYCLES - 1)) begin
+                        state <= SEARCH;
+                        count <= 3'(TRIM_BITS - 1);
+                    end else begin
+                        count <= count + 3'd1;
+                    end
+                end
+
+                // successive approximation, msb first
+                // The last decision also moves the comparator to the threshold
+                // tap, so the threshold cycle overlaps the settling after bit 0.
+                SEARCH: begin
+                    if (dec)
+                        trim[count] <= 1'b0;
+                    if (count == 3'd0) begin
+                        half  <= 1'b1;
+                        sel   <= 1'b1;
+                        state <= FINISHED;
+                    end else begin
+                        trim[count - 3'd1] <= 1'b1;
+                        count <= count - 3'd1;
+                    end
+                end
+
+                // detection
+                FINISHED: begin
+                    done <= 1'b1;
+                    det  <= dec;
+                end
+
+                default: state <= SETTLE;
+            endcase
+        end
+    end
+
+endmodule
