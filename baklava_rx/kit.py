@@ -1,0 +1,71 @@
+import os
+from pathlib import Path
+
+CORNERS = {
+    "tt": ("tt", "nom", "typical", 27.0, 1.8),
+    "ss_cold": ("ss", "high", "high", -40.0, 1.62),
+    "ss_hot": ("ss", "high", "high", 105.0, 1.62),
+    "ff_cold": ("ff", "low", "low", -40.0, 1.98),
+    "ff_hot": ("ff", "low", "low", 105.0, 1.98),
+}
+
+# crossings of the ranges that the sign-off corners leave out
+CROSSINGS = {
+    "ss_cold_res_low": ("ss", "low", "low", -40.0, 1.62),
+}
+
+
+def combined_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.tech" / "combined"
+    if not path.is_dir():
+        raise RuntimeError(f"no sky130A combined models under {root}")
+    return path
+
+
+def header(corner="tt"):
+    """SPICE lines that load the kit's device models at one corner."""
+    corners = {**CORNERS, **CROSSINGS}
+    if corner not in corners:
+        raise ValueError(f"unknown corner {corner}")
+    process, rescap, rescap_file, temp, vdd = corners[corner]
+    models = combined_models()
+    continuous = models / "continuous"
+    lines = [
+        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".include {continuous}/parameters_fet_{process}.spice",
+        f".include {continuous}/parameters_res_{rescap}.spice",
+        f".include {continuous}/parameters_cap_{rescap}.spice",
+    ]
+    for name in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {continuous}/models_{name}.spice")
+    lines += [
+        f".include {models}/corners/{process}.spice",
+        f".include {models}/corners/{process}/specialized_cells.spice",
+        f".include {models}/rescap/res_{rescap_file}__cap_{rescap_file}.spice",
+        f".include {models}/rescap/res_{rescap_file}__cap_{rescap_file}__lin.spice",
+        f".temp {temp:g}",
+        f".param vdd={vdd:g}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def standard_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuntimeError("PDK_ROOT is not set")
+    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
+    if not path.is_file():
+        raise RuntimeError(f"no sky130_fd_sc_hd netlist under {root}")
+    return path
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) != 2:
+        sys.exit("usage: python3 -m baklava_rx.kit CORNER")
+    sys.stdout.write(header(sys.argv[1]))
+    sys.stdout.write(f".include {standard_cells()}\n")
