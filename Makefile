@@ -1,0 +1,63 @@
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+PYTHON ?= python3
+
+.PHONY: all build channel check test signoff sizing review clean
+
+all: build channel
+
+build: build/rx_cal_cosim.vvp
+
+build/rx_cal_cosim.vvp: rtl/rx_cal.sv rtl/rx_cal_cosim.sv
+	@mkdir -p build
+	iverilog -g2012 -o $@ rtl/rx_cal_cosim.sv rtl/rx_cal.sv
+
+channel: build
+	signoff sim signoff/baklava_rx.toml channel --corner tt
+
+check: build test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+
+sizing:
+	$(PYTHON) -m baklava_rx.sizing tt
+
+# recorded runs outside the sign-off corners, kept in doc/design_review.rst
+REVIEW := build/review
+BLOCKS := $(filter-out circuits/rx_channel.spice,$(wildcard circuits/*.spice))
+MZ_SHORTED := $(filter-out circuits/tia.spice,$(BLOCKS)) $(REVIEW)/tia_mz_shorted.spice
+review_deck = { head -n 1 $(1); $(PYTHON) -m baklava_rx.kit $(2); cat $(3) circuits/rx_channel.spice; \
+	tail -n +2 $(1) | grep -v '^\.include'; } > $(REVIEW)/$(4).sp && \
+	ngspice -b $(REVIEW)/$(4).sp > $(REVIEW)/$(4).log 2>&1; \
+	echo "$(4): $$(grep -hE '^[a-z0-9_]+ = ' $(REVIEW)/$(4).log | tr '\n' ' ')"
+
+review: build
+	@mkdir -p $(REVIEW)
+	@sed 's/^xmz .*/vmz n1 cc 0/' circuits/tia.spice > $(REVIEW)/tia_mz_shorted.spice
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		$(call review_deck,benches/tia_loop.sp,$$corner,$(MZ_SHORTED),mz_shorted_$$corner); \
+	done
+	@for corner in ss_cold_res_low ss_cold; do \
+		$(call review_deck,benches/review/headroom.sp,$$corner,$(BLOCKS),headroom_$$corner); \
+		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),tia_loop_$$corner); \
+	done
+	@$(call review_deck,benches/review/trip_sweep.sp,ss_hot,$(BLOCKS),trip_sweep_ss_hot)
+	@for code in 32 48; do \
+		trip=$$(sed -n "s/^trip_code$${code}_ua = //p" $(REVIEW)/trip_sweep_ss_hot.log); \
+		inject=$$(echo "$$trip" | awk -v code=$$code '{ print ($$1 - (code == 32 ? 0.05 : 0.04)) * 1e-6 }'); \
+		sed "s/^\.param inject=0/.param inject=$$inject/" benches/review/trip_calibration.sp > $(REVIEW)/trip_$$code.sp; \
+		$(call review_deck,$(REVIEW)/trip_$$code.sp,ss_hot,$(BLOCKS),trip_calibration_$$code); \
+	done
+	@for corner in tt ss_cold; do \
+		$(call review_deck,benches/review/power_up.sp,$$corner,$(BLOCKS),power_up_$$corner); \
+	done
+
+clean:
+	rm -rf build spec
