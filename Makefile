@@ -58,6 +58,12 @@ review: build
 	@for corner in tt ss_cold; do \
 		$(call review_deck,benches/review/power_up.sp,$$corner,$(BLOCKS),power_up_$$corner); \
 	done
+	@sed 's/^cpd pd 0 1.5p/cpd pd 0 1.5p\nishift pd 0 pwl(0 0 1259.5n 0 1260.5n 0.4u)/; s#\$$ROOT/##' \
+		benches/offset.sp > $(REVIEW)/offset_low_threshold_deck.sp
+	@$(call review_deck,$(REVIEW)/offset_low_threshold_deck.sp,tt,$(BLOCKS),offset_low_threshold)
+	@sed 's/1714.5n 0 1715.5n 2u 1764.5n 2u 1765.5n 0/1749.5n 0 1750.5n 2u 1799.5n 2u 1800.5n 0/; s#\$$ROOT/##' \
+		benches/channel.sp > $(REVIEW)/channel_pulse_on_edge_deck.sp
+	@$(call review_deck,$(REVIEW)/channel_pulse_on_edge_deck.sp,tt,$(BLOCKS),channel_pulse_on_edge)
 
 clean:
 	rm -rf build spec

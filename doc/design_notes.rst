@@ -132,3 +132,11 @@ there, which is also the VSD of M4, against a Vdsat of 0.29 V. M4 is in triode, 
 is unbalanced by 11 uA and the gain of the first stage collapses. Every row still holds at
 ff_hot (phase margin 50.9 deg, residual offset 0.14 uA), and the offset is within the DAC
 range. The fix belongs with the corner work on M6 and the Mz replica stack, which is open.
+
+Bench CPU time
+--------------
+
+Each whole-channel bench was timed at tt with one ngspice thread before CI took it. The channel
+bench (3.02 us) takes 81 s of CPU against its 3 minutes and the offset bench (4.02 us) 117 s
+against its 4 minutes. A whole ``signoff run`` of the configuration took 7.3 minutes of wall
+time and 49 minutes of CPU on 8 cores.

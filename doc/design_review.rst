@@ -89,15 +89,17 @@ Findings
      - minor
      - The ramp runs from 0.75 to 1.25 uA, each whole-channel bench is held to its minutes at tt
        before CI takes it, and the CPU table counts the reruns.
-     - .ci/run prints its wall time. The channel bench takes 81 s of CPU at tt, against 3
-       minutes (design notes).
+     - .ci/run prints its wall time. At tt the channel bench takes 81 s of CPU against 3
+       minutes and the offset bench 117 s against 4 minutes (design notes).
    * - C1
      - A threshold that calibrates too low (0.60 uA) already trips at the first ramp step of
        0.75 uA, and the bench reads it as an error of 0.24 uA, which passes.
      - serious
      - The offset bench holds 0.75 uA for two strobes and requires det = 0 at the strobe at
        1450 ns before the ramp starts. Otherwise it prints no figure, so the row fails.
-     - residual_offset and residual_offset_mismatch (signoff run).
+     - residual_offset and residual_offset_mismatch (signoff run). With 0.4 uA added to the
+       input after calibration, so that the threshold sits at 0.6 uA, det is 1 at the held
+       level and the bench prints no figure (make review, offset_low_threshold).
    * - C2
      - The pin table gave no pulse phase. A pulse fired on the rising clk edge has decayed by
        the next strobe and is never seen, while the bench only placed the edge 35 ns ahead.
@@ -105,7 +107,8 @@ Findings
      - The pin table gives the window: the leading edge of a 50 ns pulse must come 20 to 45 ns
        before a rising clk edge.
      - The channel bench fires pulses 20, 35 and 45 ns ahead of a strobe, and function requires
-       all three detected (signoff run, every corner).
+       all three detected (signoff run, every corner). A pulse whose edge falls on the strobe
+       is missed at tt (make review, channel_pulse_on_edge).
    * - D1
      - At l=0.35 the triode conductance of Mz no longer scales with gm6, and drain-induced
        barrier lowering moves VSG6 away from its replica at ff_hot, 1.98 V. Rz gm6 spreads from
@@ -165,3 +168,9 @@ schematic, are:
    * - power_up
      - tt, ss_cold
      - input error 0.011 uA at 10 us after the supply ramp starts, met
+   * - offset_low_threshold (offset bench with 0.4 uA added after calibration)
+     - tt
+     - det is 1 at the held 0.75 uA and no residual offset is printed, as required
+   * - channel_pulse_on_edge (channel bench with the first pulse edge on the strobe)
+     - tt
+     - that pulse is missed (one miss, function 0), which the pulse window excludes
