@@ -9,7 +9,9 @@ again against the specification by hand calculation and simulations of single de
 circuits (cases D1 to D4). Every case below was worked with its numbers. The limits of the
 specification were not touched.
 
-All figures are from the schematic. "signoff run" is ``signoff run signoff/baklava_rx.toml`` and
+Figures in the failing-case column are hand calculations on the plan, except those of D1, D2
+and D4, which also come from scratch simulations of single devices and small circuits (schematic,
+not kept). Figures in the last column are from the schematic and name their run. "signoff run" is ``signoff run signoff/baklava_rx.toml`` and
 "make review" is the recorded set of runs outside the sign-off corners, whose decks are in
 benches/review and whose logs are written to build/review.
 

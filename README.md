@@ -46,7 +46,7 @@ over process, supply and temperature.
 A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. An
 edge closer to the strobe leaves the amplifier unsettled, and a later one leaves the pulse ended
 before the strobe. The logic registers each decision about 10 ns after the rising clk edge (7.8 to
-17 ns over the corners), and det follows one strobe later.
+17 ns over the corners, from a schematic simulation of the delay sections alone), and det follows one strobe later.
 
 ## Results at the typical corner
 
