@@ -15,14 +15,18 @@ CROSSINGS = {
 }
 
 
-def combined_models():
+def kit_path(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
         raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.tech" / "combined"
-    if not path.is_dir():
-        raise RuntimeError(f"no sky130A combined models under {root}")
+    path = Path(root, "sky130A", *parts)
+    if not path.exists():
+        raise RuntimeError(f"no {path} under {root}")
     return path
+
+
+def combined_models():
+    return kit_path("libs.tech", "combined")
 
 
 def header(corner="tt"):
@@ -53,13 +57,7 @@ def header(corner="tt"):
 
 
 def standard_cells():
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RuntimeError("PDK_ROOT is not set")
-    path = Path(root) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
-    if not path.is_file():
-        raise RuntimeError(f"no sky130_fd_sc_hd netlist under {root}")
-    return path
+    return kit_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
 if __name__ == "__main__":
