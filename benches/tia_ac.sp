@@ -31,7 +31,9 @@ meas ac transimpedance_dbohm find z at=10k
 let edge = transimpedance_dbohm - 3
 meas ac bandwidth_hz when z=edge fall=last
 let bandwidth_mhz = bandwidth_hz / 1e6
-meas ac peaking_db max z
+meas ac peak_dbohm max z
+let peaking_db = peak_dbohm - transimpedance_dbohm
+echo "peaking_db = $&peaking_db"
 echo "bandwidth_mhz = $&bandwidth_mhz"
 .endc
 .end

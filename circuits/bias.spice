@@ -1,25 +1,25 @@
 .subckt bias iref ib_tia ib_dac ib_pre ib_ref vdd vss
 
 * reference diode
-xrshift iref nbias vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm, lifts iref 0.3 V above the diode to serve as the nmos cascode gate
+xrshift iref nbias vss sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kohm, lifts iref 0.3 V above the diode to serve as the nmos cascode gate
 xmn0a nbias nbias deg0 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two 10/4 units at 5 uA each, l=4 for a small vds error
 xmn0b nbias nbias deg0 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrd0 deg0 vss vss sky130_fd_pr__res_high_po w=1 l=45 $ 15 kohm, 0.15 V at 10 uA
+xrd0 deg0 vss vss sky130_fd_pr__res_high_po_0p69 l=30.73 $ 15 kohm, 0.15 V at 10 uA
 
 * pmos master sink
 xmn1 nmaster nbias deg1 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ one unit, 5 uA into the pmos master
-xrd1 deg1 vss vss sky130_fd_pr__res_high_po w=1 l=90 $ twice xrd0 at half the current
+xrd1 deg1 vss vss sky130_fd_pr__res_high_po_0p69 l=61.76 $ twice xrd0 at half the current
 xmn1c pgate iref nmaster vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half of xmn2c at half the current
 
 * ib_ref sink
 xmn2a ref_mid nbias deg2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ two units, 10 uA
 xmn2b ref_mid nbias deg2 vss sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrd2 deg2 vss vss sky130_fd_pr__res_high_po w=1 l=45 $ as xrd0
+xrd2 deg2 vss vss sky130_fd_pr__res_high_po_0p69 l=30.73 $ as xrd0
 xmn2c ib_ref iref ref_mid vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ wide cascode, the pin sits near 0.6 V at ss_cold
 
 * pmos cascode gate
 xmn3 pcasc nbias deg3 vss sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ half a unit, 2.5 uA
-xrd3 deg3 vss vss sky130_fd_pr__res_high_po w=1 l=180 $ four times xrd0
+xrd3 deg3 vss vss sky130_fd_pr__res_high_po_0p69 l=123.8 $ four times xrd0
 xmp3 pcasc pcasc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long diode, vsg about 0.3 V above the cascodes
 
 * pmos master

@@ -4,7 +4,7 @@
 xmd ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt unit 10/4 at 10 uA, l=4 for matching, keeps ib above 0.6 V at ss_cold for the bias sink
 
 * gate filter
-xrg ib gate vdd sky130_fd_pr__res_high_po w=0.35 l=120 $ about 120 kohm, pole near 85 kHz with the caps, body at vdd to join the filter cap
+xrg ib gate vdd sky130_fd_pr__res_high_po_0p35 l=120 $ about 120 kohm, pole near 85 kHz with the caps, body at vdd to join the filter cap
 xcga vdd gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 8 lvt 20/10 caps to vdd, about 11 pF, inverted at every corner
 xcgb vdd gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcgc vdd gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -27,21 +27,21 @@ xmsi threshold gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 p
 xmsj threshold gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * threshold step
-xrt0 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5 $ 10 rf units in parallel, 101 ohm, 100 uA sets 1 uA times rf
-xrt1 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt2 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt3 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt4 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt5 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt6 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt7 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt8 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
-xrt9 threshold zero vss sky130_fd_pr__res_high_po w=2 l=5
+xrt0 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19 $ 10 rf units in parallel, 101 ohm, 100 uA sets 1 uA times rf
+xrt1 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt2 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt3 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt4 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt5 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt6 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt7 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt8 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrt9 threshold zero vss sky130_fd_pr__res_high_po_1p41 l=3.19
 
 * level shift
-xrs0 zero mid1 vss sky130_fd_pr__res_high_po w=2 l=5 $ 3 rf units in series, 0.3 V at 100 uA
-xrs1 mid1 mid2 vss sky130_fd_pr__res_high_po w=2 l=5
-xrs2 mid2 replica vss sky130_fd_pr__res_high_po w=2 l=5
+xrs0 zero mid1 vss sky130_fd_pr__res_high_po_1p41 l=3.19 $ 3 rf units in series, 0.3 V at 100 uA
+xrs1 mid1 mid2 vss sky130_fd_pr__res_high_po_1p41 l=3.19
+xrs2 mid2 replica vss sky130_fd_pr__res_high_po_1p41 l=3.19
 
 * m1 replica
 xmr1 replica replica vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 27 m1 units at 3.75 uA each, the density of m1, so vgs tracks the tia input pair

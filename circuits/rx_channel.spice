@@ -11,6 +11,8 @@ xdrv clk clk_latch clk_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_i
 + t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb sel selb dec dec_logic vdd vss drivers
 
 * wire estimates
+* These stand for the routing between the blocks, which no layout draws. The
+* blocks' own files carry only the wiring inside each block.
 cwpd pd vss 20f
 cwout out vss 30f
 cwzero zero vss 20f

@@ -1,0 +1,111 @@
+"""Writes circuits/trim_dac.spice, whose unit arrays are too regular to type by hand."""
+
+from pathlib import Path
+
+PMOS_UNIT = "sky130_fd_pr__pfet_01v8_lvt w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58"
+
+
+def units(prefix, drain, gate, count, reason=""):
+    lines = []
+    for index in range(count):
+        note = f" $ {reason}" if reason and index == 0 else ""
+        lines.append(f"{prefix}{index} {drain} {gate} vss trim_dac_sink{note}")
+    return lines
+
+
+def sources(prefix, drain, gate, count, reason=""):
+    lines = []
+    for index in range(count):
+        note = f" $ {reason}" if reason and index == 0 else ""
+        lines.append(f"{prefix}{index} {drain} {gate} vdd vdd {PMOS_UNIT}{note}")
+    return lines
+
+
+def netlist():
+    lines = [
+        "* written by circuits/trim_dac.py",
+        "",
+        "* sink unit",
+        "* Three cells in series give 30 um2 of gate for the msb step. Each unit is an",
+        "* instance of its own, so every cell keeps its own mismatch draw.",
+        ".subckt trim_dac_sink drain gate vss",
+        "xa drain gate a vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ l=20 is the longest that the models accept, low gm for noise",
+        "xb a gate b vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xc b gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        ".ends trim_dac_sink",
+        "",
+        ".subckt trim_dac pd t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib vdd vss",
+        "",
+        "* reference diode",
+    ]
+    lines += units("xmd", "ib", "ib", 50, "50 sink units in parallel take the 10 uA")
+    lines += [
+        "",
+        "* gate filter",
+        "xrn ib ng vss sky130_fd_pr__res_high_po_0p35 l=50 $ 50 kohm against about 29 pF of sink gates, corner near 110 kHz and settled 10 us after power-up",
+        "",
+        "* binary sinks",
+    ]
+    for bit in range(6):
+        lines += units(f"xm{bit}_", f"c{bit}", "ng", 2 ** bit, "one unit, 0.2 uA" if bit == 0 else "")
+    lines += [
+        "",
+        "* half cell",
+        "xmh0 ch ng h trim_dac_sink $ two units in series, 0.1 uA",
+        "xmh1 h ng vss trim_dac_sink",
+        "",
+        "* steering switches",
+        "xs0 pd t0 c0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small for low charge into pd",
+        "xd0 vdd t0b c0 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xs1 pd t1 c1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xd1 vdd t1b c1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xs2 pd t2 c2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xd2 vdd t2b c2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xs3 pd t3 c3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xd3 vdd t3b c3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xs4 pd t4 c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ wider so c4 sits near c5",
+        "xd4 vdd t4b c4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        "xs5 pd t5 c5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ sized so c5 sits near the small bits, keeps the msb step",
+        "xd5 vdd t5b c5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58",
+        "xsh pd half ch vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "xdh vdd halfb ch vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58",
+        "",
+        "* pmos bias sinks",
+    ]
+    lines += units("xmr", "vbp", "ng", 16, "16 units, 3.2 uA, so the source gate line settles within a few us of power-up")
+    lines.append("xmb0 vbc ng vss trim_dac_sink $ one unit, 0.2 uA")
+    lines += ["", "* source replica"]
+    lines += sources("xpr", "xr", "vbp", 16, "16 source units, half the source")
+    lines += [
+        "xcr vbp vbc xr vdd sky130_fd_pr__pfet_01v8_lvt w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ the source cascode scaled to 3.2 uA",
+        "",
+        "* cascode bias",
+        f"xpb0 vb1 vbc vdd vdd {PMOS_UNIT} $ four source cells in series put vbc about twice the unit overdrive below vbp",
+        f"xpb1 vb2 vbc vb1 vdd {PMOS_UNIT}",
+        f"xpb2 vb3 vbc vb2 vdd {PMOS_UNIT}",
+        f"xpb3 vbc vbc vb3 vdd {PMOS_UNIT}",
+        "xcb vdd vbc vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ filters the bias sink noise on vbc",
+        "",
+        "* source gate filter",
+        "xrp vbp pg vss sky130_fd_pr__res_high_po_0p35 l=100 $ 100 kohm against the source gates and xcp, corner near 150 kHz",
+        "xcp vdd pg vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ gate capacitor",
+        "",
+        "* source units",
+    ]
+    lines += sources("xp", "xs", "pg", 32, "28 um2 for matching, lvt keeps vbp above 0.7 V for the bias sinks at ss_cold")
+    lines += [
+        "",
+        "* cascode",
+        "xc pd vbc xs vdd sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ weak inversion at 6.4 uA, l=1 so its vt tracks the bias cells",
+        "",
+        "* wire estimates",
+        "cwc5 c5 vss 10f",
+        "cwxs xs vss 10f",
+        "cwng ng vss 20f",
+        ".ends trim_dac",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    Path(__file__).with_suffix(".spice").write_text(netlist())
