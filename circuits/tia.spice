@@ -85,7 +85,9 @@ xm6_18 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=1
 xm6_19 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * nulling device
-xmz n1 rg cc n1 sky130_fd_pr__pfet_01v8_lvt w=7 l=0.35 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ triode, rz near 11 / gm6 at tt puts the zero below the crossing, own well on n1
+* An rz some 7 % above its ss_cold value lifts the loop gain back to 0 dB near
+* 200 MHz, where the phase margin collapses, so mz is sized to leave about 15 %.
+xmz n1 rg cc n1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ triode, rz near 10 / gm6 at tt puts the zero below the crossing, own well on n1
 xcc cc out sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF sets gbw near 160 MHz, bottom plate on out
 
 * replica stack
