@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff sizing review clean
+.PHONY: all build channel check test signoff sizing review gds clean
 
 all: build channel
 
@@ -20,11 +20,21 @@ check: build test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: build
+signoff: build gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# drawn blocks
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+gds: build/gds/tia.gds
+
+build/gds/tia.gds: layout/tia.tcl
+	@mkdir -p build/gds && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tia.tcl > build/gds/tia.log 2>&1 < /dev/null
+	@grep -q 'Generating output for cell tia$$' build/gds/tia.log || { echo "$@: magic failed, see build/gds/tia.log"; exit 1; }
 
 sizing:
 	$(PYTHON) -m baklava_rx.sizing tt

@@ -1,4 +1,12 @@
 tia_ac: closed-loop transimpedance from the photodiode node with the preamp and latch as load
+.include "circuits/bias.spice"
+.include "circuits/ref_string.spice"
+.include "circuits/tia.spice"
+.include "circuits/trim_dac.spice"
+.include "circuits/tap_mux.spice"
+.include "circuits/preamp.spice"
+.include "circuits/latch.spice"
+.include "circuits/drivers.spice"
 .include "circuits/rx_channel.spice"
 .option num_threads=1
 

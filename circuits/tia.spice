@@ -107,8 +107,4 @@ xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po_1p41 l=3.19
 xrf9 rf9 fb vss sky130_fd_pr__res_high_po_1p41 l=3.19
 xcf pd fb sky130_fd_pr__cap_mim_m3_1 w=15 l=15 $ 0.5 pF, feedback zero near 30 MHz, bottom plate on fb
 
-* wire estimates
-cwn1 n1 vss 20f $ routing to the m6 gates and the mz well
-cwout out vss 40f $ routing and both mim bottom plates
-cwtail tail vss 10f
 .ends tia
