@@ -41,45 +41,65 @@ sizing:
 
 # recorded runs outside the sign-off corners, kept in doc/design_review.rst
 REVIEW := build/review
-BLOCKS := $(filter-out circuits/rx_channel.spice,$(wildcard circuits/*.spice))
-MZ_SHORTED := $(filter-out circuits/tia.spice,$(BLOCKS)) $(REVIEW)/tia_mz_shorted.spice
+# The drawn tia carries no wire estimates, so the recorded runs put them back.
+BLOCKS := $(filter-out circuits/rx_channel.spice circuits/tia.spice,$(wildcard circuits/*.spice)) \
+	$(REVIEW)/tia_estimated.spice
+with_tia = $(filter-out $(REVIEW)/tia_estimated.spice,$(BLOCKS)) $(REVIEW)/tia_$(1).spice
 # a patched copy that misses its pattern would silently repeat the unpatched run
 require = grep -q '$(1)' $(2) || { echo "$(2): patch did not apply"; exit 1; }
-review_deck = { head -n 1 $(1); $(PYTHON) -m baklava_rx.kit $(2); cat $(3) circuits/rx_channel.spice; \
-	tail -n +2 $(1) | grep -v '^\.include'; } > $(REVIEW)/$(4).sp && \
+# deck, corner, blocks, run name and optional deck parameters (name=value ...)
+review_deck = { head -n 1 $(1) > $(REVIEW)/$(4).sp && \
+	$(PYTHON) -m baklava_rx.kit $(2) >> $(REVIEW)/$(4).sp && \
+	cat $(3) circuits/rx_channel.spice >> $(REVIEW)/$(4).sp && \
+	awk -v params="$(5)" -f benches/review/deck.awk $(1) >> $(REVIEW)/$(4).sp || \
+	{ echo "$(4): deck not built"; exit 1; }; } && \
 	{ ngspice -b $(REVIEW)/$(4).sp > $(REVIEW)/$(4).log 2>&1 || { echo "$(4): ngspice failed"; exit 1; }; } && \
 	echo "$(4): $$(grep -hE '^[a-z0-9_]+ = ' $(REVIEW)/$(4).log | tr '\n' ' ')"
 
+# tia variant name, sed program and a pattern that the variant must hold
+tia_variant = sed '$(2)' $(REVIEW)/tia_estimated.spice > $(REVIEW)/tia_$(1).spice && \
+	$(call require,$(3),$(REVIEW)/tia_$(1).spice)
+
 review: build
 	@mkdir -p $(REVIEW)
-	@sed 's/^xmz .*/vmz n1 cc 0/' circuits/tia.spice > $(REVIEW)/tia_mz_shorted.spice
-	@$(call require,^vmz n1 cc 0,$(REVIEW)/tia_mz_shorted.spice)
+	@sed 's/^\.ends tia/cwn1 n1 vss 20f\ncwout out vss 40f\ncwtail tail vss 10f\n.ends tia/' \
+		circuits/tia.spice > $(REVIEW)/tia_estimated.spice
+	@$(call require,^cwout out vss 40f,$(REVIEW)/tia_estimated.spice)
+	@$(call tia_variant,mz_shorted,s/^xmz .*/vmz n1 cc 0/,^vmz n1 cc 0)
+	@$(call tia_variant,mz_poly,s/^xmz .*/xmz n1 cc vss sky130_fd_pr__res_high_po_0p69 l=9.08/,^xmz n1 cc vss)
+	@$(call tia_variant,mz_long,/^xmzr\? /s/ l=0.35 / l=0.5 /,^xmzr rg rg rs rs .* l=0.5 )
+	@$(call tia_variant,mz_long_replica,/^xmzr /s/ l=0.35 / l=0.5 /,^xmzr rg rg rs rs .* l=0.5 )
+	@$(call tia_variant,mz_narrow_replica,/^xmzr /s/w=2 l=0.35/w=1 l=0.35/; /^xmz /s/w=7.5 l=0.35/w=3.75 l=0.35/,^xmz .*w=3.75 )
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
-		$(call review_deck,benches/tia_loop.sp,$$corner,$(MZ_SHORTED),mz_shorted_$$corner); \
+		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
+		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),mz_drawn_$$corner); \
+		for variant in mz_shorted mz_poly; do \
+			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
+		done; \
+		for variant in mz_long mz_long_replica mz_narrow_replica; do \
+			$(call review_deck,benches/review/tia_op.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
+		done; \
 	done
-	@for corner in ss_cold_res_low ss_cold; do \
+	@for corner in ss_cold_res_low ff_hot_vdd_low ss_cold; do \
 		$(call review_deck,benches/review/headroom.sp,$$corner,$(BLOCKS),headroom_$$corner); \
+		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),tia_loop_$$corner); \
 	done
-	@$(call review_deck,benches/review/trip_sweep.sp,ss_hot,$(BLOCKS),trip_sweep_ss_hot)
+	@for corner in tt ss_hot; do \
+		$(call review_deck,benches/review/trip_sweep.sp,$$corner,$(BLOCKS),trip_sweep_$$corner); \
+	done
 	@for code in 32 48; do \
 		trip=$$(sed -n "s/^trip_code$${code}_ua = //p" $(REVIEW)/trip_sweep_ss_hot.log); \
 		[ -n "$$trip" ] || { echo "trip_sweep_ss_hot: no trip at code $$code"; exit 1; }; \
 		inject=$$(echo "$$trip" | awk -v code=$$code '{ print ($$1 - (code == 32 ? 0.05 : 0.04)) * 1e-6 }'); \
-		sed "s/^\.param inject=0/.param inject=$$inject/" benches/review/trip_calibration.sp > $(REVIEW)/trip_$$code.sp; \
-		$(call review_deck,$(REVIEW)/trip_$$code.sp,ss_hot,$(BLOCKS),trip_calibration_$$code); \
+		$(call review_deck,benches/review/trip_calibration.sp,ss_hot,$(BLOCKS),trip_calibration_$$code,inject=$$inject); \
 	done
 	@for corner in tt ss_cold; do \
 		$(call review_deck,benches/review/power_up.sp,$$corner,$(BLOCKS),power_up_$$corner); \
+		$(call review_deck,benches/review/supply_step.sp,$$corner,$(BLOCKS),supply_step_$$corner); \
 	done
-	@sed 's/^cpd pd 0 1.5p/cpd pd 0 1.5p\nishift pd 0 pwl(0 0 1259.5n 0 1260.5n 0.4u)/; s#\$$ROOT/##' \
-		benches/offset.sp > $(REVIEW)/offset_low_threshold_deck.sp
-	@$(call require,^ishift pd 0,$(REVIEW)/offset_low_threshold_deck.sp)
-	@$(call review_deck,$(REVIEW)/offset_low_threshold_deck.sp,tt,$(BLOCKS),offset_low_threshold)
-	@sed 's/1714.5n 0 1715.5n 2u 1764.5n 2u 1765.5n 0/1749.5n 0 1750.5n 2u 1799.5n 2u 1800.5n 0/; s#\$$ROOT/##' \
-		benches/channel.sp > $(REVIEW)/channel_pulse_on_edge_deck.sp
-	@$(call require,1749.5n 0 1750.5n 2u,$(REVIEW)/channel_pulse_on_edge_deck.sp)
-	@$(call review_deck,$(REVIEW)/channel_pulse_on_edge_deck.sp,tt,$(BLOCKS),channel_pulse_on_edge)
+	@$(call review_deck,benches/offset.sp,tt,$(BLOCKS),offset_low_threshold,input_step_ua=0.4)
+	@$(call review_deck,benches/channel.sp,tt,$(BLOCKS),channel_pulse_on_edge,first_lead=0)
 
 clean:
 	rm -rf build spec

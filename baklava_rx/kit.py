@@ -12,6 +12,7 @@ CORNERS = {
 # crossings of the ranges that the sign-off corners leave out
 CROSSINGS = {
     "ss_cold_res_low": ("ss", "low", "low", -40.0, 1.62),
+    "ff_hot_vdd_low": ("ff", "low", "low", 105.0, 1.62),
 }
 
 
@@ -60,10 +61,15 @@ def standard_cells():
     return kit_path("libs.ref", "sky130_fd_sc_hd", "spice", "sky130_fd_sc_hd.spice")
 
 
+def fixed_width_resistors():
+    return kit_path("libs.tech", "combined", "rescap", "sky130_fd_pr__model__res.model.spice")
+
+
 if __name__ == "__main__":
     import sys
 
     if len(sys.argv) != 2:
         sys.exit("usage: python3 -m baklava_rx.kit CORNER")
     sys.stdout.write(header(sys.argv[1]))
+    sys.stdout.write(f".include {fixed_width_resistors()}\n")
     sys.stdout.write(f".include {standard_cells()}\n")

@@ -1,41 +1,17 @@
 channel: whole receiver with the calibration logic co-simulated, dark strobes and 2 uA 50 ns pulses across the pulse window
 .include "circuits/rx_channel.spice"
-.option num_threads=1
+.param start_delay=0 first_lead=35n
+.csparam first_lead={first_lead}
+.include "$ROOT/benches/whole_channel.inc"
 
-vsupply vdd 0 {vdd}
-iref vdd iref 10u
-rref vdd iref 100meg
-
-* clock and enable
-vclk clk_source 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
-rclk clk_source clk 50
-ven en_source 0 pwl(0 0 99.5n 0 100.5n {vdd})
-ren en_source en 50
-cen en 0 20f
-
-* photodiode
+* pulses
 * The strobes are the rising clk edges at 50 ns + k x 100 ns. The pulses lead
-* the strobes at 1750, 2350 and 2650 ns by 35, 20 and 45 ns, the middle and
-* both ends of the window in the pin table.
+* the strobes at 1750, 2350 and 2650 ns by first_lead (35 ns), 20 and 45 ns,
+* the middle and both ends of the window in the pin table.
 ipd pd 0 pwl(0 0
-+ 1714.5n 0 1715.5n 2u 1764.5n 2u 1765.5n 0
++ {1749.5n - first_lead} 0 {1750.5n - first_lead} 2u {1799.5n - first_lead} 2u {1800.5n - first_lead} 0
 + 2329.5n 0 2330.5n 2u 2379.5n 2u 2380.5n 0
 + 2604.5n 0 2605.5n 2u 2654.5n 2u 2655.5n 0)
-cpd pd 0 1.5p
-bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
-
-xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
-
-* calibration logic
-atologic [dec_logic en clk_logic] [dec_digital en_digital clk_digital] tologic
-.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-acalibration [dec_digital en_digital clk_digital] [det_digital done_digital sel_digital half_digital
-+ trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] rx_cal
-.model rx_cal d_cosim simulation="ivlng" sim_args=["$ROOT/build/rx_cal_cosim.vvp"] delay=0.1n
-atoanalog [det_digital done_digital sel_digital half_digital
-+ trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital]
-+ [det done sel_in half_in trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] toanalog
-.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 
 .control
 tran 0.5n 3.02u
@@ -59,13 +35,7 @@ let op_ok = (op_zero gt 0.6) & (op_zero lt 1.4) & (abs(op_error) lt 0.1)
 meas tran enable_time when en_level=0.5 rise=1
 meas tran done_time when done_level=0.5 rise=1
 let calibration_time_us = (done_time - enable_time) * 1e6
-let trim_code = 0
-let weight = 1
-foreach bit trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
-  meas tran bit_level find v($bit) at=3u
-  let trim_code = trim_code + weight * (bit_level gt supply / 2)
-  let weight = weight * 2
-end
+meas tran trim_code find v(trim_readout) at=3u
 
 * decisions
 * det takes each strobe's decision 10 ns after the edge, so it is read 60 ns
@@ -88,8 +58,10 @@ end
 let function_ok = op_ok & (done_time gt enable_time) & (misses eq 0) & (detected eq 3)
 
 * detection delay and supply current
-meas tran decision_time when dec_level=0.5 rise=1 from=1716n
-let detection_delay_ns = (decision_time - 1715e-9) * 1e9
+let pulse_edge = 1750e-9 - first_lead
+let search_start = pulse_edge + 1e-9
+meas tran decision_time when dec_level=0.5 rise=1 from=$&search_start
+let detection_delay_ns = (decision_time - pulse_edge) * 1e9
 meas tran supply_average avg i(vsupply) from=1300n to=1700n
 let supply_current_ma = -supply_average * 1e3
 

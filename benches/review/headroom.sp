@@ -25,7 +25,7 @@ xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 t
 .control
 op
 let zero_v = v(xdut.zero)
-let tail_margin_v = v(xdut.xtia.tail) - @m.xdut.xtia.xm5.msky130_fd_pr__nfet_01v8[vdsat]
+let tail_margin_v = v(xdut.xtia.tail) - @m.xdut.xtia.xm5_0.msky130_fd_pr__nfet_01v8[vdsat]
 let preamp_tail_margin_v = v(xdut.xpre.tail) - @m.xdut.xpre.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 let replica_sink_margin_v = v(xdut.xtia.rg) - @m.xdut.xtia.xmrs.msky130_fd_pr__nfet_01v8[vdsat]
 echo "zero_v = $&zero_v"

@@ -70,5 +70,6 @@ let vb = ac2.v(fb)
 let ib = ac2.i(vprobe)
 let loop = -1/(1 - 1/(2*(ia*vb - va*ib) + va + ib))
 meas ac open_loop_gain_db find vdb(loop) at=10k
+echo "open_loop_gain_db = $&open_loop_gain_db"
 .endc
 .end

@@ -1,46 +1,13 @@
 trip_calibration: calibration with a dark offset placed just below the trip of one trim code
-.option num_threads=1
-.param inject=0
+.param start_delay=0 inject=0
+.include "$ROOT/benches/whole_channel.inc"
 
-vsupply vdd 0 {vdd}
-iref vdd iref 10u
-rref vdd iref 100meg
-
-* clock and enable
-vclk clk_source 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
-rclk clk_source clk 50
-ven en_source 0 pwl(0 0 99.5n 0 100.5n {vdd})
-ren en_source en 50
-cen en 0 20f
-
-* photodiode with the placed offset
+* placed offset
 iinject pd 0 dc {inject}
-cpd pd 0 1.5p
-bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
-
-xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
-
-* calibration logic
-atologic [dec_logic en clk_logic] [dec_digital en_digital clk_digital] tologic
-.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
-acalibration [dec_digital en_digital clk_digital] [det_digital done_digital sel_digital half_digital
-+ trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital] rx_cal
-.model rx_cal d_cosim simulation="ivlng" sim_args=["build/rx_cal_cosim.vvp"] delay=0.1n
-atoanalog [det_digital done_digital sel_digital half_digital
-+ trim5_digital trim4_digital trim3_digital trim2_digital trim1_digital trim0_digital]
-+ [det done sel_in half_in trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0] toanalog
-.model toanalog dac_bridge out_low=0 out_high={vdd} t_rise=0.5n t_fall=0.5n
 
 .control
 tran 0.5n 1.32u
-let supply = v(vdd)[0]
-let trim_code = 0
-let weight = 1
-foreach bit trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5
-  meas tran bit_level find v($bit) at=1.3u
-  let trim_code = trim_code + weight * (bit_level gt supply / 2)
-  let weight = weight * 2
-end
+meas tran trim_code find v(trim_readout) at=1.3u
 echo "trim_code = $&trim_code"
 .endc
 .end
