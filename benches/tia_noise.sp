@@ -55,14 +55,14 @@ set noise_value = $&noise_na
 * integrates its noise on the drain nodes until they fall by the threshold of
 * xm3, and precharge leaves kT/C on both nodes:
 *   sigma^2 = 4kT gamma / (gm/Id cp vth) + 2kT / (cp (gm/Id vth)^2)
-* with gamma 1, gm/Id 3.7 /V as evaluation starts (470 uA a side), cp 5 fF
-* (4.6 fF of devices) and vth 0.88 V, about 1.2 mV rms at the latch input. It
-* is referred to the photodiode through the gain from ipd to the preamp output
-* at 1 kHz.
+* with gamma 1, gm/Id 3.7 /V as evaluation starts (470 uA a side), cp 45 fF
+* (4.6 fF of devices and a 40 fF gate capacitor) and vth 0.88 V, about 0.4 mV
+* rms at the latch input. It is referred to the photodiode through the gain
+* from ipd to the preamp output at 1 kHz.
 setplot previous
 let decision_gain = onoise_spectrum[0] / inoise_spectrum[0]
 let kelvin = @rshot[temp] + 273.15
-let latch_variance = 4 * 1.380649e-23 * kelvin / (3.7 * 5f * 0.88) + 2 * 1.380649e-23 * kelvin / (5f * (3.7 * 0.88)^2)
+let latch_variance = 4 * 1.380649e-23 * kelvin / (3.7 * 45f * 0.88) + 2 * 1.380649e-23 * kelvin / (45f * (3.7 * 0.88)^2)
 let latch_noise_na = sqrt(latch_variance) / decision_gain * 1e9
 let decision_noise_na = sqrt($noise_value^2 + latch_noise_na^2)
 echo "latch_noise_na = $&latch_noise_na"

@@ -7,6 +7,13 @@ xmt tail clk vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 xm1 midp inp tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ small and fast, its offset is divided by the preamp gain
 xm2 midn inn tail vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* integration capacitors
+* The pair integrates its noise on midp and midn until they fall by the
+* threshold of xm3 and xm4. With the devices alone (about 5 fF) that left
+* 1.2 mV rms at the latch input, 13 to 23 nA at the photodiode.
+xcip vss midp vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 40 fF gate capacitor, integrates for about 80 ps at 470 uA a side
+xcin vss midn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * cross-coupled inverters
 xm3 setb resetb midp vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the pair width keeps the regeneration nodes light
 xm4 resetb setb midn vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
