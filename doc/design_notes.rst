@@ -2,10 +2,12 @@ Design notes
 ============
 
 Each entry records a design failure met while the blocks were built, with its cause and the fix.
-Every figure is from schematic simulation at the corner named. A figure marked (block deck) came
-from a scratch deck of that block alone, run while the block was built and not kept in the
-project. Other figures name their bench in ``signoff run`` or their recorded run in ``make
-review``.
+A figure marked (block deck) came from a scratch deck of that block alone, run while the block was
+built and not kept in the project, and is from the schematic. Other figures name their bench in
+``signoff run`` or their recorded run in ``make review``. Since the tia cell was drawn, ``signoff
+run`` simulates it extracted inside the schematic of the other blocks, and those figures say
+(extracted). ``make review`` runs the schematic of every block, with the tia's wire estimates put
+back (20 fF on n1, 40 fF on out, 10 fF on tail).
 
 Replica sink in triode at ss_cold
 ---------------------------------
@@ -134,20 +136,106 @@ at tt and 105 C, tia_noise).
 Mirror load in triode at ff_hot
 -------------------------------
 
-At ff_hot the loop gain at 10 kHz is 35 dB against 58 dB at tt (tia_loop), and the offset
-before trim is -2.9 uA (offset bench). M6 (w=140 l=0.35, lvt) needs a VSG of only 0.16 V
-there (an operating-point deck of the channel at ff_hot, not kept), which is also the VSD of M4, against a Vdsat of 0.29 V. M4 is in triode, so the mirror
-is unbalanced by 11 uA and the gain of the first stage collapses. Every row still holds at
-ff_hot (phase margin 50.9 deg and residual offset 0.14 uA in signoff run), and the offset is within the DAC
-range. The fix belongs with the corner work on M6 and the Mz replica stack, which is open.
+At ff_hot the loop gain at 10 kHz was 35 dB against 58 dB at tt (tia_loop), and the offset
+before trim was -2.9 uA (offset bench). M6 (w=140 l=0.35, lvt) needed a VSG of only 0.16 V
+there (an operating-point deck of the channel at ff_hot, not kept), which is also the VSD of M4,
+against a Vdsat of 0.29 V. M4 was in triode, so the mirror was unbalanced by 11 uA and the gain
+of the first stage collapsed.
+
+M3 and M4 were first given M6's density and length (units of 3.5/0.35 against M6's 7/0.35). That
+was not enough at 1.98 V. M6 sits at a VSD of 1.05 V and the diode M3 at 0.24 V, and the
+drain-induced shift of the threshold at l=0.35 left VSD4 77 mV below VSG3, with 34.7 dB of loop
+gain at ff_hot (a scratch run of the tia_op deck). M3, M4, M6 and M6r are now at l=0.5. At ff_hot
+VSD4 is 15 mV below VSG3, M4 keeps 0.10 V above Vdsat and the open-loop gain is 51.0 dB (make
+review, tia_op_ff_hot). The offset before trim at ff_hot is -0.27 uA (signoff run, offset,
+extracted). The longer M6r costs headroom in the replica stack, whose sink now keeps 0.049 V
+above Vdsat at ss_cold (make review, tia_op_ss_cold), against 0.15 V before.
+
+Loop gain plateau at ss_cold
+----------------------------
+
+With the nulling resistance near 10 / gm6 the zero lies below the loop crossing and gives phase
+lead, and a larger Rz gives more margin at ff_hot. At ss_cold a larger Rz does the opposite. With
+Mz at w=6 (Rz gm6 of 21 at ss_cold) the loop gain flattened at +1.6 dB from 60 to 150 MHz and
+crossed unity at 200 MHz, where the phase margin was 45 deg (scratch runs of tia_loop with Mz at
+w=5 to 8). Above the zero the first stage drives Rz instead of Cc, so the plateau is about the
+feedback factor times gm1 Rz, and both gm1 and Rz are highest when cold. Mz is w=7.5, which keeps
+Rz about 15 % below the plateau at ss_cold and leaves 56.3 deg at ff_hot (make review,
+mz_drawn_ff_hot) and 54.4 deg extracted (signoff run, tia_loop).
+
+Nulling resistance does not follow 1/gm6
+----------------------------------------
+
+Over the corners Rz gm6 runs from 7.5 at ff_hot to 16.7 at ss_cold against 10.1 at tt (make
+review, tia_op). Alone, with an ideal 10 uA in Mzr and its source held, the pair Mzr and Mz gives
+5.5 to 5.8 kohm at every process and temperature (a scratch deck of the two devices), because
+the diode-connected Mzr at l=0.35 is velocity-saturated and its overdrive no longer scales with
+the mobility. gm6 changes by a factor of 1.47 from ff_hot to ss_cold. In the amplifier the
+replica error n1 - rs (-14 mV at ss_cold, +42 mV at ff_hot, from the drain-induced shift of M6
+against its diode replica) and the squeezed replica sink at ss_cold widen the spread. Three
+changes were recorded (make review, mz_long, mz_long_replica and mz_narrow_replica, tia_op at
+every corner): Mz and Mzr at l=0.5 give 9.0 to 20.2 against 10.7 at tt, Mzr alone at l=0.5 gives
+5.0 to 9.4 against 5.8, and Mzr at w=1 with Mz at w=3.75 gives 10.7 to 20.1 against 12.6. Each
+takes the replica sink out of saturation at ss_cold (-0.027 V, -0.027 V and -0.017 V above
+Vdsat). Longer devices would track, but VSG6 + VSGzr + the sink does not fit in 1.62 V at -40 C.
+The phase margin holds at every corner, and the row stays on the pending list with its figures.
+
+Generator guard rings and gate contacts fail DRC
+------------------------------------------------
+
+The first tia layout had 52 mcon spacing and 64 m1 width faults (KLayout deck) at the ring
+corners, and 39 m1 area faults on the bottom gate contacts. The guard ring of the kit's Magic
+generator puts mcon strips on all four sides, and at each corner the strips meet. At l=0.35 a
+single gate contact has 0.071 um2 of m1, under the 0.083 um2 minimum. The rings now have mcon only
+on their left and right sides and are joined by li on the others, and each unused bottom gate
+contact gets a 0.31 x 0.315 um m1 patch. Turning the contact off (botc 0) was not used, because
+the generator then moves the device off its origin. drc passes in both decks (signoff run of
+the tia configuration).
+
+Preamp flicker noise and tap switch
+-----------------------------------
+
+Read at the preamp output with the threshold tap selected and shot noise added, the noise was
+20.2 nA at ff_hot, 105 C (tia_noise). The regular nfet pair of the preamp gave 10.2 nA, mostly
+flicker noise, and the minimum tap gates (16 kohm at ss_hot) 3.7 nA. At l=0.25 the kit's
+nfet_01v8_lvt has about a fifth of the flicker noise at 1 kHz (block deck). The pair is now lvt
+at the same size and the gates are ten times wider, which gives 17.7 nA at ff_hot (signoff run,
+tia_noise, extracted).
+
+Shot noise resistor loading the input
+-------------------------------------
+
+A 2kT/(qI) resistor from pd to ground, with a series capacitor, made the right noise current, but
+its 53 kohm raised the amplifier's noise gain below 8 MHz and added 0.65 nA at ff_hot
+(tia_noise). The resistor now sits across a 0 V source whose current is copied into pd.
+
+Comparator sampled noise
+------------------------
+
+The estimate of the StrongARM's sampled noise beside the .noise figure came to 1.2 mV rms at its
+input, 13 to 23 nA at the photodiode at 105 C, against 3 to 5 nA in the noise budget (signoff
+run, tia_noise). The pair integrated on about 5 fF of device capacitance. A 40 fF gate capacitor
+on each of its drain nodes brings the estimate to 4.5 to 7.7 nA, and the root sum of squares with
+the .noise figure to 17.8 to 19.3 nA (tia_noise at tt, ss_hot and ff_hot, 105 C, extracted). The
+integration takes about 80 ps longer, and the channel still calibrates and detects at ss_cold
+(signoff sim of channel).
+
+Mid-code sweep at the operating point
+-------------------------------------
+
+The first offset bench with the mid-code sweep held -6 uA at the operating point, so the
+amplifier output sat 0.12 V from the zero tap and the bench printed op_ok = 0 at tt (signoff sim
+of offset). The sweep now starts from zero current at the operating point and reaches -6 uA within
+100 ns, so the operating-point check sees the same circuit as before the sweep was added.
 
 Bench CPU time
 --------------
 
 Each whole-channel bench was timed at tt with one ngspice thread before CI took it. The channel
-bench (3.02 us) takes 81 s (signoff sim of channel) of CPU against its 3 minutes and the offset bench (4.02 us) 117 s
-against its 4 minutes (its tt deck from signoff sim, rerun alone under time). A whole ``signoff run`` of the configuration took 7.3 minutes of wall
-time and 49 minutes of CPU on 8 cores.
+bench (3.02 us) takes 75 s of CPU (signoff sim of channel) against its 3 minutes, and the offset
+bench (5.57 us with the mid-code sweep) 111 s (signoff sim of offset with no samples) against its 4
+minutes. A whole ``signoff run`` of the channel's configuration took 6.4 minutes of wall time and
+40 minutes of CPU on 8 cores, and that of the tia configuration 18 s (make check).
 
 Operating-point check on the latch
 ----------------------------------

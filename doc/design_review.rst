@@ -6,14 +6,20 @@ calculation with the kit's model files (cases R1 to R8). Two more cases, C1 and 
 second reading of the plan, with no simulation. When the first circuits changed the plan (the
 logic-clock delay, the Mz replica current and the lower zero tap), the changed plan was checked
 again against the specification by hand calculation and simulations of single devices and small
-circuits (cases D1 to D4). Every case below was worked with its numbers. The limits of the
-specification were not touched.
+circuits (cases D1 to D4). The landed first cut was then read as a designer would, by reading the
+netlists, benches and logic only (cases E1 to E5), and its cases were checked with simulations of
+the channel before they were entered. The changes made to close them were checked once more, by a
+reading of the specification and the changed plan alone with scratch simulations of single devices
+and small circuits (cases F1 onwards). Every case below was worked with its numbers. The limits of
+the specification were not touched.
 
-Figures in the failing-case column are hand calculations on the plan, except those of D1, D2
-and D4, which also come from scratch simulations of single devices and small circuits (schematic,
-not kept). Figures in the last column are from the schematic and name their run. "signoff run" is ``signoff run signoff/baklava_rx.toml`` and
-"make review" is the recorded set of runs outside the sign-off corners, whose decks are in
-benches/review and whose logs are written to build/review.
+Figures in the failing-case column are hand calculations on the plan, except those of D1, D2,
+D4 and E1 to E5, which also come from simulations (schematic). Figures in the last column name
+their run. "signoff run" is ``signoff run signoff/baklava_rx.toml``, in which the tia is simulated
+extracted from its layout and the other blocks from their schematics, and "tia run" is ``signoff
+run signoff/tia.toml``. "make review" is the recorded set of runs outside the sign-off, whose
+decks are in benches/review and whose logs are written to build/review; it simulates every block
+from its schematic, with the tia's wire estimates (20 fF on n1, 40 fF on out, 10 fF on tail).
 
 Findings
 --------
@@ -35,27 +41,30 @@ Findings
      - Mz and its replica diode are pfet_01v8_lvt, each in its own n-well tied to its source.
        M3, M4 and M6 are lvt. M6, its replica and the Mz pair use l=0.35, where the lvt threshold
        is lowest. p2 is placed above 200 MHz at tt.
-     - phase_margin at every corner: 50.9 to 90.1 deg (signoff run, lowest at ff_hot). The
-       replica sink keeps 0.15 V above Vdsat at ss_cold (make review, headroom_ss_cold). With Mz
-       shorted the margin is 38.5 deg at tt and 35.1 to 46.5 deg over the corners (make review,
-       mz_shorted). This is below the 45 deg that p2 alone should keep, and stays on the pending
-       list.
+     - phase_margin at every corner: 54.4 to 99.2 deg (signoff run, extracted, lowest at
+       ff_hot). The replica sink keeps 0.049 V above Vdsat at ss_cold (make review,
+       tia_op_ss_cold), less than the 0.15 V it had before M6r moved to l=0.5 (E1). With Mz
+       shorted the margin is 31.7 to 46.2 deg over the corners (make review, mz_shorted). This
+       is below the 45 deg that p2 alone should keep, and stays on the pending list.
    * - R2
      - With the zero tap hung from the resistor string alone, the tap follows the resistor corner
        and the tail M5 keeps 0.07 V against 0.15 V at ss, -40 C, 1.62 V with res low.
      - serious
      - The string stands on a diode-connected replica of M1 at its current density, so the tap is
        VGS1 + 0.3 V.
-     - At ss, -40 C, 1.62 V with res low the zero tap is 0.908 V, M5 keeps 0.097 V above Vdsat,
-       the preamp tail 0.026 V and the phase margin is 72 deg (make review,
-       headroom_ss_cold_res_low and tia_loop_ss_cold_res_low). Both tails stay in saturation.
+     - At ss, -40 C, 1.62 V with res low the zero tap is 0.908 V, M5 keeps 0.107 V above Vdsat,
+       the preamp tail 0.118 V and the phase margin is 84.2 deg (make review,
+       headroom_ss_cold_res_low and tia_loop_ss_cold_res_low). At ff, 105 C, 1.62 V with res low
+       the tap is 0.806 V, M5 keeps 0.079 V, the preamp tail 0.112 V and the margin is 58.0 deg
+       (make review, headroom_ff_hot_vdd_low and tia_loop_ff_hot_vdd_low).
    * - R3
      - The current noise of the string source and its 10:1 mirror reaches the input through Cin
        and gives 26 to 32 nA in all, against 20 nA.
      - serious
      - The source gate is RC-filtered, the tap is decoupled by 20 pF and the string and DAC get
        6 nA each of the noise budget.
-     - noise at tt, ss_hot and ff_hot at 105 C: 15.4 to 16.8 nA (signoff run).
+     - noise at tt, ss_hot and ff_hot at 105 C: 17.2 to 17.7 nA, read at the comparator input
+       since E4 (signoff run, tia_noise, extracted).
    * - R4
      - With en powering the bias up, the string and the DAC bias were still settling at the MSB
        strobe, and every dark strobe detected.
@@ -65,7 +74,7 @@ Findings
      - function and residual_offset at every corner (signoff run). Power-up with the supply
        ramped in 1 us: at 10 us the zero tap is 3.6 mV (tt) and 4.5 mV (ss_cold) from its final
        value, its movement reads as 4 to 5 nA at the input, and the whole input error is
-       0.011 uA (make review, power_up). At ss_hot, with the trip placed 0.05 uA above code 32,
+       0.011 to 0.012 uA (make review, power_up). At ss_hot, with the trip placed 0.05 uA above code 32,
        calibration ends at trim 32 (make review, trip_calibration_32).
    * - R5
      - With the DAC updated on the falling edge, the TIA had 45 ns to settle, and a 16 LSB step
@@ -91,8 +100,9 @@ Findings
      - minor
      - The ramp runs from 0.75 to 1.25 uA, each whole-channel bench is held to its minutes at tt
        before CI takes it, and the CPU table counts the reruns.
-     - .ci/run prints its wall time. At tt the channel bench takes 81 s of CPU against 3
-       minutes and the offset bench 117 s against 4 minutes (design notes).
+     - .ci/run prints its wall time. At tt the channel bench takes 75 s of CPU against 3
+       minutes and the offset bench, with its mid-code sweep, 111 s against 4 minutes (design
+       notes).
    * - C1
      - A threshold that calibrates too low (0.60 uA) already trips at the first ramp step of
        0.75 uA, and the bench reads it as an error of 0.24 uA, which passes.
@@ -116,9 +126,12 @@ Findings
        barrier lowering moves VSG6 away from its replica at ff_hot, 1.98 V. Rz gm6 spreads from
        1.2 to 2.1 over the corners, and the zero moves away from p2 where p2 is lowest.
      - serious
-     - Not fixed in this cut. The margin holds at every corner with the present sizes.
-     - phase_margin at every corner, lowest 50.9 deg at ff_hot (signoff run). A replica-only
-       bench that holds Rz gm6 within 10 % is not built yet (pending).
+     - See E2. M6 and M6r are now at l=0.5, and Mz is sized for margin at both ends of the
+       corners. Tracking within 15 % is out of reach within 1.62 V (pending, with three recorded
+       attempts).
+     - tia_op prints Rz gm6 at every corner: 7.5 (ff_hot) to 16.7 (ss_cold) against 10.1 at tt
+       (make review). phase_margin at every corner, lowest 54.4 deg at ff_hot (signoff run,
+       extracted).
    * - D2
      - The RC logic-clock delay spreads from 7.8 ns (ff_cold) to 17 ns (ss_cold). The decision
        must be valid 7.5 ns after the edge, not 10 ns, and the DAC step has about 80 ns to settle
@@ -132,7 +145,9 @@ Findings
        into a 26 mV tap step, read as about 0.7 uA at the input.
      - serious
      - The filter capacitors are tied to vdd.
-     - ref_string ties them to vdd. No supply-step run is made yet.
+     - A 10 mV supply step with a 1 ns edge moves the zero tap by 0.075 mV at tt and 0.131 mV at
+       ss_cold (make review, supply_step). The input error peaks at 0.74 uA (tt) and 0.65 uA
+       (ss_cold) through another supply path, not the tap, and is under 10 nA after 31 to 34 ns.
    * - D4
      - A falling logic net coupled onto the second RC node of the clock delay by 12 fF or more
        gives a second clock edge.
@@ -140,11 +155,84 @@ Findings
      - Logic wiring is kept off the RC nodes of the delay.
      - The drivers stay schematic, so the rule waits for their layout.
 
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - E1
+     - M3/M4 (lvt 20/1 at 30 uA) and M6 (lvt 140/0.35 at 200 uA) differed three times in density
+       and in length, so VSG6 sat 0.2 V below VSG3. At ff_hot M4 was in triode, the loop gain fell
+       from 58 to 35 dB and the offset before trim was -2.9 uA.
+     - serious
+     - M3/M4 are six units of 3.5 um at M6's density (1.43 uA/um) and length. At l=0.35 the
+       drain-induced shift of M6 at 1.98 V still left VSD4 77 mV below VSG3 (design notes), so
+       M3, M4, M6 and M6r are at l=0.5.
+     - tia_op at every corner (make review): open-loop gain 51.0 dB (ff_hot) to 58.2 dB, and
+       VSD - Vdsat of M4 0.10 to 0.64 V, M5 0.083 to 0.17 V, M6 0.51 to 0.98 V, M7 0.67 to
+       0.89 V and the replica sink 0.049 to 1.09 V. Offset before trim -0.27 to 0.05 uA (signoff
+       run, offset, extracted).
+   * - E2
+     - Phase margin 50.9 deg at ff_hot on the schematic, a 0.5 uA step overshooting by 18 %. Rz
+       gm6 spread widely, so the zero did not track, and extraction adds capacitance on n1 and
+       out.
+     - serious
+     - Mz (w=7.5) puts Rz near 10 / gm6 at tt, with about 15 % left below the loop-gain plateau
+       that a larger Rz raises at ss_cold (design notes). The tia schematic carried 20 fF on n1
+       (routing and the Mz well) and 40 fF on out (routing and both MIM bottom plates) until it
+       was drawn. Rz gm6 within 15 % was not reached in three recorded attempts and stays on the
+       pending list.
+     - Phase margin 56.3 deg (ff_hot) to 104.4 deg on the schematic with wire estimates (make
+       review, mz_drawn) and 54.4 to 99.2 deg extracted (signoff run, tia_loop). Rz gm6 7.5 to
+       16.7 (make review, tia_op). The margins with Mz as drawn, shorted and replaced by a fixed
+       poly resistor are in the table below.
+   * - E3
+     - 35 resistors had w=2 or w=1, which Magic's generators cannot draw, so the tia could not be
+       drawn. Transimpedance sat 0.52 dB (ss_hot) and 0.58 dB (ff_cold) inside its limits.
+     - serious
+     - Every poly resistor in every block is one of the kit's fixed-width devices (res_high_po
+       0p35, 0p69 and 1p41). Rf is ten res_high_po_1p41 units of l=3.19 (1012 ohm at tt), and the
+       string's step and level shift use the same unit.
+     - lvs of the drawn tia: 91 devices and 7 ports match (tia run). Transimpedance extracted
+       78.62 dBohm (ff_cold) to 81.44 dBohm (ss_hot), 0.62 dB and 0.56 dB inside the limits
+       (tia run and signoff run, tia_ac).
+   * - E4
+     - tia_noise read v(out, zero) with the zero tap selected, which leaves out the tap switch,
+       the preamp and the dark current's shot noise. Read at the preamp output with the threshold
+       tap selected it was 20.03 nA at ff_hot, over the limit.
+     - serious
+     - tia_noise reads .noise at the preamp's differential output with the threshold tap
+       selected and adds the shot noise of the dark and threshold currents, and prints the
+       comparator's sampled noise as an estimate beside it. The tap gates are ten times the
+       minimum size, the preamp pair is lvt, and the comparator has 40 fF integration capacitors.
+     - noise 17.3 nA (tt), 17.2 nA (ss_hot) and 17.7 nA (ff_hot) at 105 C (signoff run,
+       tia_noise, extracted). The comparator's estimate is 4.5 to 7.7 nA, and the root sum of
+       squares 17.8 to 19.3 nA.
+   * - E5
+     - The offset before trim was inferred from the final code as if the DAC were ideal and
+       unclipped.
+     - minor
+     - The offset bench measures the trip at mid-code. With the clock held off the logic keeps
+       code 32 on the zero tap while the photocurrent sweeps from -6 to +6 uA and back, and the
+       mean of the two zero crossings of the preamp output is printed.
+     - offset_before_trim at every corner: -0.27 to 0.05 uA, sigma 0.50 uA over 10 samples
+       (signoff run, offset, extracted). At tt the bench gives 0.0303 uA and the DC sweep of
+       trip_sweep 0.0301 uA (make review).
+
 Recorded runs
 -------------
 
-``make review`` runs the decks below with ngspice at the corners named. Its results, from the
-schematic, are:
+``make review`` runs the decks below with ngspice at the corners named, from the schematic of
+every block with the tia's wire estimates. The corners are those of the sign-off, and the
+crossings ss_cold_res_low (ss, -40 C, 1.62 V, res and cap low) and ff_hot_vdd_low (ff, 105 C,
+1.62 V, res and cap low). Its results are:
 
 .. list-table::
    :header-rows: 1
@@ -152,15 +240,30 @@ schematic, are:
    * - Run
      - Corner
      - Result
-   * - mz_shorted (tia_loop with Mz replaced by a short)
+   * - mz_drawn, mz_shorted and mz_poly (tia_loop with Mz as drawn, shorted, and replaced by a
+       res_high_po_0p69 of its tt value, 4.8 kohm)
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - phase margin 38.5, 46.5, 41.8, 35.1 and 37.5 deg, not met against 45 deg
-   * - headroom
-     - ss, -40 C, 1.62 V, res low
-     - M5 0.097 V and preamp tail 0.026 V above Vdsat, Mz replica sink 0.153 V, met
-   * - tia_loop
-     - ss, -40 C, 1.62 V, res low
-     - phase margin 72.1 deg, met
+     - phase margin as drawn 73.8, 104.4, 77.4, 69.7 and 56.3 deg; shorted 38.5, 46.2, 41.3, 35.6
+       and 31.7 deg, not met against the 45 deg that p2 alone should keep; fixed resistor 73.3,
+       93.6, 79.2, 66.9 and 56.6 deg. The replica bias gives no more margin than a fixed
+       resistor at these corners, because Rz does not follow 1/gm6 (E2, design notes).
+   * - tia_op (operating point, saturation margins, Rz gm6, open-loop gain)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot and both crossings
+     - Rz gm6 10.1, 16.7, 9.8, 10.6 and 7.5, 16.1 and 8.1 at the crossings, not within 15 %;
+       open-loop gain 50.9 to 58.5 dB; least margin above Vdsat 0.10 V (M4, ff_hot), 0.079 V (M5,
+       ff_hot_vdd_low), 0.51 V (M6), 0.66 V (M7) and 0.049 V (replica sink, ss_cold), met
+   * - mz_long, mz_long_replica and mz_narrow_replica (tia_op with Mz and Mzr at l=0.5, with Mzr
+       alone at l=0.5, and with Mzr at w=1 and Mz at w=3.75)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - Rz gm6 9.0 to 20.2 (10.7 at tt), 5.0 to 9.4 (5.8 at tt) and 10.7 to 20.1 (12.6 at tt), not
+       within 15 %; the replica sink is 0.027, 0.027 and 0.017 V below Vdsat at ss_cold
+   * - headroom and tia_loop
+     - ss_cold_res_low, ff_hot_vdd_low, ss_cold
+     - zero tap 0.908, 0.806 and 0.989 V; M5 0.107, 0.079 and 0.173 V and the preamp tail 0.118,
+       0.112 and 0.185 V above Vdsat; phase margin 84.2, 58.0 and 104.4 deg, met
+   * - trip_sweep (DC sweep of the photocurrent at codes 32 and 48)
+     - tt, ss_hot
+     - trip 0.030 and -3.179 uA at tt, -0.185 and -3.381 uA at ss_hot
    * - trip_calibration_32
      - ss_hot
      - trip placed 0.05 uA above code 32, calibration ends at 32, met
@@ -169,7 +272,11 @@ schematic, are:
      - trip placed 0.04 uA above code 48, calibration ends at 48, met
    * - power_up
      - tt, ss_cold
-     - input error 0.011 uA at 10 us after the supply ramp starts, met
+     - input error 0.011 and 0.012 uA at 10 us after the supply ramp starts, met
+   * - supply_step (10 mV step of vdd with a 1 ns edge)
+     - tt, ss_cold
+     - zero tap moves 0.075 and 0.131 mV; input error peaks at 0.74 and 0.65 uA and is under
+       10 nA after 31 and 34 ns
    * - offset_low_threshold (offset bench with 0.4 uA added after calibration)
      - tt
      - det is 1 at the held 0.75 uA and no residual offset is printed, as required
