@@ -5,20 +5,20 @@ from pathlib import Path
 PMOS_UNIT = "sky130_fd_pr__pfet_01v8_lvt w=2 l=14 ad=0.58 as=0.58 pd=4.58 ps=4.58"
 
 
-def units(prefix, drain, gate, count, reason=""):
+def instances(prefix, terminals, cell, count, reason=""):
     lines = []
     for index in range(count):
         note = f" $ {reason}" if reason and index == 0 else ""
-        lines.append(f"{prefix}{index} {drain} {gate} vss trim_dac_sink{note}")
+        lines.append(f"{prefix}{index} {terminals} {cell}{note}")
     return lines
+
+
+def units(prefix, drain, gate, count, reason=""):
+    return instances(prefix, f"{drain} {gate} vss", "trim_dac_sink", count, reason)
 
 
 def sources(prefix, drain, gate, count, reason=""):
-    lines = []
-    for index in range(count):
-        note = f" $ {reason}" if reason and index == 0 else ""
-        lines.append(f"{prefix}{index} {drain} {gate} vdd vdd {PMOS_UNIT}{note}")
-    return lines
+    return instances(prefix, f"{drain} {gate} vdd vdd", PMOS_UNIT, count, reason)
 
 
 def netlist():
