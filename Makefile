@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff sizing review gds clean
+.PHONY: all build channel check test signoff sizing review mismatch gds clean
 
 all: build channel
 
@@ -66,10 +66,10 @@ review: build
 		circuits/tia.spice > $(REVIEW)/tia_estimated.spice
 	@$(call require,^cwout out vss 40f,$(REVIEW)/tia_estimated.spice)
 	@$(call tia_variant,mz_shorted,s/^xmz .*/vmz n1 cc 0/,^vmz n1 cc 0)
-	@$(call tia_variant,mz_poly,s/^xmz .*/xmz n1 cc vss sky130_fd_pr__res_high_po_0p69 l=9.08/,^xmz n1 cc vss)
-	@$(call tia_variant,mz_long,/^xmzr\? /s/ l=0.35 / l=0.5 /,^xmzr rg rg rs rs .* l=0.5 )
-	@$(call tia_variant,mz_long_replica,/^xmzr /s/ l=0.35 / l=0.5 /,^xmzr rg rg rs rs .* l=0.5 )
-	@$(call tia_variant,mz_narrow_replica,/^xmzr /s/w=2 l=0.35/w=1 l=0.35/; /^xmz /s/w=7.5 l=0.35/w=3.75 l=0.35/,^xmz .*w=3.75 )
+	@$(call tia_variant,mz_poly,s/^xmz .*/xmz n1 cc vss sky130_fd_pr__res_high_po_0p69 l=8.68/,^xmz n1 cc vss)
+	@$(call tia_variant,mz_long,/^xmz\(r_[0-9]\)\? /s/ l=0.35 / l=0.5 /,^xmz n1 rg cc n1 .* l=0.5 )
+	@$(call tia_variant,mz_long_replica,/^xmzr_/s/ l=0.35 / l=0.5 /,^xmzr_3 rg rg rs rs .* l=0.5 )
+	@$(call tia_variant,mz_narrow_replica,/^xmzr_/s/w=2 l=0.35/w=1 l=0.35/; /^xmz /s/w=7.8 l=0.35/w=3.9 l=0.35/,^xmz .*w=3.9 )
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),mz_drawn_$$corner); \
@@ -100,6 +100,12 @@ review: build
 	done
 	@$(call review_deck,benches/offset.sp,tt,$(BLOCKS),offset_low_threshold,input_step_ua=0.4)
 	@$(call review_deck,benches/channel.sp,tt,$(BLOCKS),channel_pulse_on_edge,first_lead=0)
+
+# phase margin of the extracted tia over the kit's mismatch, fixed seeds
+mismatch: build gds
+	@signoff extract signoff/tia.toml tia > /dev/null
+	@benches/review/mismatch.sh ss_cold 80 build/mismatch
+	@benches/review/mismatch.sh ff_hot 30 build/mismatch
 
 clean:
 	rm -rf build spec

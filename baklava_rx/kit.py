@@ -30,8 +30,8 @@ def combined_models():
     return kit_path("libs.tech", "combined")
 
 
-def header(corner="tt"):
-    """SPICE lines that load the kit's device models at one corner."""
+def header(corner="tt", seed=None):
+    """SPICE lines that load the kit's device models at one corner, with mismatch drawn from seed."""
     corners = {**CORNERS, **CROSSINGS}
     if corner not in corners:
         raise ValueError(f"unknown corner {corner}")
@@ -39,7 +39,8 @@ def header(corner="tt"):
     models = combined_models()
     continuous = models / "continuous"
     lines = [
-        ".param MC_MM_SWITCH=0 MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
+        f".param MC_MM_SWITCH={0 if seed is None else 1} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1"
+        " mismatch_factor=1",
         f".include {continuous}/parameters_fet_{process}.spice",
         f".include {continuous}/parameters_res_{rescap}.spice",
         f".include {continuous}/parameters_cap_{rescap}.spice",
@@ -54,6 +55,8 @@ def header(corner="tt"):
         f".temp {temp:g}",
         f".param vdd={vdd:g}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
     return "\n".join(lines) + "\n"
 
 
@@ -68,8 +71,8 @@ def fixed_width_resistors():
 if __name__ == "__main__":
     import sys
 
-    if len(sys.argv) != 2:
-        sys.exit("usage: python3 -m baklava_rx.kit CORNER")
-    sys.stdout.write(header(sys.argv[1]))
+    if len(sys.argv) not in (2, 3):
+        sys.exit("usage: python3 -m baklava_rx.kit CORNER [SEED]")
+    sys.stdout.write(header(*sys.argv[1:]))
     sys.stdout.write(f".include {fixed_width_resistors()}\n")
     sys.stdout.write(f".include {standard_cells()}\n")

@@ -28,7 +28,10 @@ xm7_16 out ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 p
 xm7_17 out ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm7_18 out ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xm7_19 out ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmrs rg ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ one unit, 10 uA replica sink
+xmrs_0 rg ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 4 units, 40 uA replica sink
+xmrs_1 rg ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrs_2 rg ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrs_3 rg ib vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * input pair
 xm1_0 d1 pd tail vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 8 units of 10/1: 80 um2 for flicker, gm 0.6 mS at 30 uA
@@ -87,12 +90,18 @@ xm6_19 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=1
 * nulling device
 * An rz some 7 % above its ss_cold value lifts the loop gain back to 0 dB near
 * 200 MHz, where the phase margin collapses, so mz is sized to leave about 15 %.
-xmz n1 rg cc n1 sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ triode, rz near 10 / gm6 at tt puts the zero below the crossing, own well on n1
+xmz n1 rg cc n1 sky130_fd_pr__pfet_01v8_lvt w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ triode, rz near 10 / gm6 at tt puts the zero below the crossing, own well on n1
 xcc cc out sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF sets gbw near 160 MHz, bottom plate on out
 
 * replica stack
-xm6r rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ one m6 unit at its current density, rs follows n1
-xmzr rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ narrow diode copy of mz sets its overdrive, own well on rs
+xm6r_0 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 4 m6 units at its current density, rs follows n1
+xm6r_1 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6r_2 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm6r_3 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmzr_0 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 narrow diode copies of mz set its overdrive, four for a quarter of the threshold spread, own well on rs
+xmzr_1 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzr_2 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmzr_3 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * feedback
 xrf0 pd rf1 vss sky130_fd_pr__res_high_po_1p41 l=3.19 $ 10 units of 1012 ohm, the string's unit

@@ -12,7 +12,8 @@ set sink_w       5
 set sink_l       1
 set tail_units   6
 set m7_units     20
-set mz_w         7.5
+set replica_units 4
+set mz_w         7.8
 set mzr_w        2
 set mz_l         0.35
 set rf_units     10
@@ -201,7 +202,7 @@ set cf_cell     [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $c
 load tia
 
 # second stage with its replica in the middle
-set units [concat {{vdd vdd vdd}} [repeat {out n1 vdd} [expr {$m6_units / 2}]] {{rs rs vdd}} \
+set units [concat {{vdd vdd vdd}} [repeat {out n1 vdd} [expr {$m6_units / 2}]] [repeat {rs rs vdd} $replica_units] \
     [repeat {out n1 vdd} [expr {$m6_units - $m6_units / 2}]] {{vdd vdd vdd}}]
 lassign [row p $m6_cell $m6_w $m6_l $pmos_pitch $rows_x $top_y vdd $units] center bottom
 
@@ -211,7 +212,7 @@ lassign [row p $mirror_cell $mirror_w $mirror_l $pmos_pitch $rows_x [expr {$bott
 
 # nulling device beside its replica diode, each in its own well
 lassign [row p $mz_cell $mz_w $mz_l $pmos_pitch $rows_x [expr {$bottom - $row_gap}] n1 {{n1 rg cc}}] center mz_bottom right
-row p $mzr_cell $mzr_w $mz_l $pmos_pitch [expr {$right + $row_gap}] 0 rs {{rg rg rs}} $center
+row p $mzr_cell $mzr_w $mz_l $pmos_pitch [expr {$right + $row_gap}] 0 rs [repeat {rg rg rs} $replica_units] $center
 set bottom $mz_bottom
 
 # input pair
@@ -220,7 +221,7 @@ lassign [row n $pair_cell $pair_w $pair_l $nmos_pitch $rows_x [expr {$bottom - $
 
 # tail, bias diode and replica sink
 set half [expr {$tail_units / 2}]
-set units [concat {{vss vss vss}} [repeat {tail ib vss} $half] {{ib ib vss} {rg ib vss}} \
+set units [concat {{vss vss vss}} [repeat {tail ib vss} $half] {{ib ib vss}} [repeat {rg ib vss} $replica_units] \
     [repeat {tail ib vss} [expr {$tail_units - $half}]] {{vss vss vss}}]
 lassign [row n $sink_cell $sink_w $sink_l $nmos_pitch $rows_x [expr {$bottom - $row_gap}] vss $units] center bottom
 

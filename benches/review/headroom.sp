@@ -27,7 +27,7 @@ op
 let zero_v = v(xdut.zero)
 let tail_margin_v = v(xdut.xtia.tail) - @m.xdut.xtia.xm5_0.msky130_fd_pr__nfet_01v8[vdsat]
 let preamp_tail_margin_v = v(xdut.xpre.tail) - @m.xdut.xpre.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-let replica_sink_margin_v = v(xdut.xtia.rg) - @m.xdut.xtia.xmrs.msky130_fd_pr__nfet_01v8[vdsat]
+let replica_sink_margin_v = v(xdut.xtia.rg) - @m.xdut.xtia.xmrs_0.msky130_fd_pr__nfet_01v8[vdsat]
 echo "zero_v = $&zero_v"
 echo "tail_margin_v = $&tail_margin_v"
 echo "preamp_tail_margin_v = $&preamp_tail_margin_v"

@@ -35,7 +35,7 @@ let m4_margin_v = v(vdd) - v(xtia.n1) - abs(@m.xtia.xm4_0.msky130_fd_pr__pfet_01
 let m5_margin_v = v(xtia.tail) - @m.xtia.xm5_0.msky130_fd_pr__nfet_01v8[vdsat]
 let m6_margin_v = v(vdd) - v(out) - abs(@m.xtia.xm6_0.msky130_fd_pr__pfet_01v8_lvt[vdsat])
 let m7_margin_v = v(out) - @m.xtia.xm7_0.msky130_fd_pr__nfet_01v8[vdsat]
-let replica_sink_margin_v = v(xtia.rg) - @m.xtia.xmrs.msky130_fd_pr__nfet_01v8[vdsat]
+let replica_sink_margin_v = v(xtia.rg) - @m.xtia.xmrs_0.msky130_fd_pr__nfet_01v8[vdsat]
 let vsd4_minus_vsg3_v = v(xtia.d1) - v(xtia.n1)
 
 * nulling device against the second stage
