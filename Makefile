@@ -65,19 +65,27 @@ review: build
 	@sed 's/^\.ends tia/cwn1 n1 vss 20f\ncwout out vss 40f\ncwtail tail vss 10f\n.ends tia/' \
 		circuits/tia.spice > $(REVIEW)/tia_estimated.spice
 	@$(call require,^cwout out vss 40f,$(REVIEW)/tia_estimated.spice)
+	@$(call tia_variant,mz_drawn,,^xmz n1 rg cc n1)
 	@$(call tia_variant,mz_shorted,s/^xmz .*/vmz n1 cc 0/,^vmz n1 cc 0)
 	@$(call tia_variant,mz_poly,s/^xmz .*/xmz n1 cc vss sky130_fd_pr__res_high_po_0p69 l=8.68/,^xmz n1 cc vss)
 	@$(call tia_variant,mz_long,/^xmz\(r_[0-9]\)\? /s/ l=0.35 / l=0.5 /,^xmz n1 rg cc n1 .* l=0.5 )
 	@$(call tia_variant,mz_long_replica,/^xmzr_/s/ l=0.35 / l=0.5 /,^xmzr_3 rg rg rs rs .* l=0.5 )
 	@$(call tia_variant,mz_narrow_replica,/^xmzr_/s/w=2 l=0.35/w=1 l=0.35/; /^xmz /s/w=7.8 l=0.35/w=3.9 l=0.35/,^xmz .*w=3.9 )
+	@$(call tia_variant,mz_clamp,/^xmz /s/w=7.8 l=0.35/w=4.23 l=0.35/; s/^xcc /xrz n1 cc vss sky130_fd_pr__res_high_po_0p35 l=9.67\nxcc /,^xrz n1 cc vss)
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),mz_drawn_$$corner); \
-		for variant in mz_shorted mz_poly; do \
+		for variant in mz_shorted mz_poly mz_clamp; do \
 			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
 		done; \
 		for variant in mz_long mz_long_replica mz_narrow_replica; do \
 			$(call review_deck,benches/review/tia_op.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
+		done; \
+	done
+	@for corner in sf_cold sf_cold_res_nom; do \
+		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
+		for variant in mz_drawn mz_clamp; do \
+			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
 		done; \
 	done
 	@for corner in ss_cold_res_low ff_hot_vdd_low ss_cold; do \

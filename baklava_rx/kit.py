@@ -13,6 +13,8 @@ CORNERS = {
 CROSSINGS = {
     "ss_cold_res_low": ("ss", "low", "low", -40.0, 1.62),
     "ff_hot_vdd_low": ("ff", "low", "low", 105.0, 1.62),
+    "sf_cold": ("sf", "high", "high", -40.0, 1.62),
+    "sf_cold_res_nom": ("sf", "nom", "typical", -40.0, 1.62),
 }
 
 

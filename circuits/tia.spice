@@ -88,8 +88,9 @@ xm6_18 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=1
 xm6_19 out n1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * nulling device
-* An rz some 7 % above its ss_cold value lifts the loop gain back to 0 dB near
-* 200 MHz, where the phase margin collapses, so mz is sized to leave about 15 %.
+* An rz about 20 % above its ss_cold value lifts the loop gain back to 0 dB
+* near 200 MHz, where the phase margin collapses. mz is sized to leave that
+* much, and the replica has four units to halve its threshold spread.
 xmz n1 rg cc n1 sky130_fd_pr__pfet_01v8_lvt w=7.8 l=0.35 ad=2.262 as=2.262 pd=16.18 ps=16.18 $ triode, rz near 10 / gm6 at tt puts the zero below the crossing, own well on n1
 xcc cc out sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF sets gbw near 160 MHz, bottom plate on out
 
@@ -98,7 +99,7 @@ xm6r_0 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14
 xm6r_1 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm6r_2 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 xm6r_3 rs rs vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmzr_0 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 narrow diode copies of mz set its overdrive, four for a quarter of the threshold spread, own well on rs
+xmzr_0 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 narrow diode copies of mz set its overdrive, own well on rs
 xmzr_1 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmzr_2 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmzr_3 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
