@@ -71,7 +71,7 @@ review: build
 	@$(call tia_variant,mz_long,/^xmz\(r_[0-9]\)\? /s/ l=0.35 / l=0.5 /,^xmz n1 rg cc n1 .* l=0.5 )
 	@$(call tia_variant,mz_long_replica,/^xmzr_/s/ l=0.35 / l=0.5 /,^xmzr_3 rg rg rs rs .* l=0.5 )
 	@$(call tia_variant,mz_narrow_replica,/^xmzr_/s/w=2 l=0.35/w=1 l=0.35/; /^xmz /s/w=7.8 l=0.35/w=3.9 l=0.35/,^xmz .*w=3.9 )
-	@$(call tia_variant,mz_clamp,/^xmz /s/w=7.8 l=0.35/w=4.23 l=0.35/; s/^xcc /xrz n1 cc vss sky130_fd_pr__res_high_po_0p35 l=9.67\nxcc /,^xrz n1 cc vss)
+	@$(call tia_variant,mz_clamp,/^xmz /s/w=7.8 l=0.35/w=3.2 l=0.35/; s/^xcc /xrz n1 cc vss sky130_fd_pr__res_high_po_0p35 l=7.51\nxcc /,^xrz n1 cc vss)
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),mz_drawn_$$corner); \
@@ -113,6 +113,7 @@ review: build
 mismatch: build gds
 	@signoff extract signoff/tia.toml tia > /dev/null
 	@benches/review/mismatch.sh ss_cold 80 build/mismatch
+	@benches/review/mismatch.sh sf_cold 40 build/mismatch
 	@benches/review/mismatch.sh ff_hot 30 build/mismatch
 
 clean:
