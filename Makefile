@@ -82,7 +82,7 @@ review: build
 			$(call review_deck,benches/review/tia_op.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
 		done; \
 	done
-	@for corner in sf_cold sf_cold_res_nom; do \
+	@for corner in sf_cold sf_cold_res_nom fs_hot fs_hot_vdd_low; do \
 		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		for variant in mz_drawn mz_clamp; do \
 			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \

@@ -15,6 +15,8 @@ CROSSINGS = {
     "ff_hot_vdd_low": ("ff", "low", "low", 105.0, 1.62),
     "sf_cold": ("sf", "high", "high", -40.0, 1.62),
     "sf_cold_res_nom": ("sf", "nom", "typical", -40.0, 1.62),
+    "fs_hot": ("fs", "low", "low", 105.0, 1.98),
+    "fs_hot_vdd_low": ("fs", "low", "low", 105.0, 1.62),
 }
 
 

@@ -10,6 +10,8 @@ offset: trip at mid-code from a triangle sweep with the clock held off, then the
 * rx_cal holds code 32 on the zero tap until the clock starts. The sweep runs
 * up and down at the same rate, so the mean of its two crossings cancels the
 * lag of the amplifiers.
+* The trip is read at the preamp output, so the latch's own offset is left out
+* of this figure. The residual offset after trim includes it.
 isweep pd 0 pwl(0 0 100n {-span} 200n {-span} {200n + ramp} {span} {200n + 2 * ramp} {-span} {300n + 2 * ramp} 0)
 
 * calibration and ramp

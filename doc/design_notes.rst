@@ -159,26 +159,40 @@ lead, and a larger Rz gives more margin at ff_hot. At ss_cold a larger Rz does t
 Mz at w=6 (Rz gm6 of 21 at ss_cold) the loop gain flattened at +1.6 dB from 60 to 150 MHz and
 crossed unity at 200 MHz, where the phase margin was 45 deg (scratch runs of tia_loop with Mz at
 w=5 to 8). Above the zero the first stage drives Rz instead of Cc, so the plateau is about the
-feedback factor times gm1 Rz, and both gm1 and Rz are highest when cold. Mz is w=7.5, which keeps
-Rz about 15 % below the plateau at ss_cold and leaves 56.3 deg at ff_hot (make review,
-mz_drawn_ff_hot) and 54.4 deg extracted (signoff run, tia_loop).
+feedback factor times gm1 Rz, and both gm1 and Rz are highest when cold. With Mz at w=7.5 the
+nominal ss_cold point was about 7 % from the plateau, and the kit's mismatch (13 mV of threshold
+spread on the single 2/0.35 diode of the replica) took 2 of 100 draws of a reduced copy of the
+amplifier below 50 deg (design review, F1). The replica is now four units (M6r, Mzr and the
+sink, 40 uA), which halves the spread of Mzr, and Mz is w=7.8, which leaves about 20 % between
+the nominal Rz and a margin of 50 deg at ss_cold (scratch runs of tia_loop with Mz narrowed).
+Over 80 fixed-seed draws at ss_cold the extracted loop keeps at least 56.3 deg (make mismatch).
 
 Nulling resistance does not follow 1/gm6
 ----------------------------------------
 
-Over the corners Rz gm6 runs from 7.5 at ff_hot to 16.7 at ss_cold against 10.1 at tt (make
+Over the corners Rz gm6 runs from 7.2 at ff_hot to 16.1 at ss_cold against 9.7 at tt (make
 review, tia_op). Alone, with an ideal 10 uA in Mzr and its source held, the pair Mzr and Mz gives
 5.5 to 5.8 kohm at every process and temperature (a scratch deck of the two devices), because
 the diode-connected Mzr at l=0.35 is velocity-saturated and its overdrive no longer scales with
-the mobility. gm6 changes by a factor of 1.47 from ff_hot to ss_cold. In the amplifier the
-replica error n1 - rs (-14 mV at ss_cold, +42 mV at ff_hot, from the drain-induced shift of M6
-against its diode replica) and the squeezed replica sink at ss_cold widen the spread. Three
-changes were recorded (make review, mz_long, mz_long_replica and mz_narrow_replica, tia_op at
-every corner): Mz and Mzr at l=0.5 give 9.0 to 20.2 against 10.7 at tt, Mzr alone at l=0.5 gives
-5.0 to 9.4 against 5.8, and Mzr at w=1 with Mz at w=3.75 gives 10.7 to 20.1 against 12.6. Each
-takes the replica sink out of saturation at ss_cold (-0.027 V, -0.027 V and -0.017 V above
-Vdsat). Longer devices would track, but VSG6 + VSGzr + the sink does not fit in 1.62 V at -40 C.
-The phase margin holds at every corner, and the row stays on the pending list with its figures.
+the mobility. M6 runs in moderate inversion (gm/Id near 10 /V), so gm6 changes by a factor of 1.47
+from ff_hot to ss_cold. In the amplifier the replica error n1 - rs (-14 mV at ss_cold, +42 mV at
+ff_hot, from the drain-induced shift of M6 against its diode replica) and the squeezed replica
+sink at ss_cold widen the spread. Three changes were recorded (make review, mz_long,
+mz_long_replica and mz_narrow_replica, tia_op at every corner): Mz and Mzr at l=0.5, Mzr alone at
+l=0.5, and Mzr at w=1 with Mz at half its width. Each takes the replica sink out of saturation at
+ss_cold and leaves the spread well outside 15 % (design review, recorded runs). Longer devices, or
+M6 in strong inversion, would track, but VSG6 + VSGzr + the sink does not fit in 1.62 V at -40 C.
+The phase margin holds at every sign-off corner, and the row stays on the pending list with its
+figures.
+
+At the slow-PMOS skew corner (sf, -40 C, 1.62 V, res high) the replica sink is 15 mV inside
+triode and Rz gm6 reaches 22.6, and the loop crosses near 200 MHz (make review, mz_drawn_sf_cold;
+make mismatch, sf_cold). A poly resistor of 8.4 kohm in parallel with a narrower Mz (w=3.2) bounds
+Rz there and gives at least 71.9 deg over 40 draws of the extracted loop at sf cold (a scratch
+layout with the resistor drawn). Its review (design review, G1) found that Mz then carries 43 % of
+the conductance and tracks 1/gm6 no better than the resistor alone, so the nulling device would
+no longer be the replica-biased triode MOS that the specification asks for. It was not adopted.
+The skew corners are outside the sign-off corners, and the case stays on the pending list.
 
 Generator guard rings and gate contacts fail DRC
 ------------------------------------------------

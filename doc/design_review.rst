@@ -9,8 +9,8 @@ again against the specification by hand calculation and simulations of single de
 circuits (cases D1 to D4). The landed first cut was then read as a designer would, by reading the
 netlists, benches and logic only (cases E1 to E5), and its cases were checked with simulations of
 the channel before they were entered. The changes made to close them were checked once more, by a
-reading of the specification and the changed plan alone with scratch simulations of single devices
-and small circuits (cases F1 onwards). Every case below was worked with its numbers. The limits of
+reading of the specification and the changed plan alone with scratch simulations of a reduced
+copy of the amplifier (cases F1 to F4, and G1 to G4 on the nulling device that F2 led to). Every case below was worked with its numbers. The limits of
 the specification were not touched.
 
 Figures in the failing-case column are hand calculations on the plan, except those of D1, D2,
@@ -184,15 +184,15 @@ Review of the first cut
        gm6 spread widely, so the zero did not track, and extraction adds capacitance on n1 and
        out.
      - serious
-     - Mz (w=7.5) puts Rz near 10 / gm6 at tt, with about 15 % left below the loop-gain plateau
-       that a larger Rz raises at ss_cold (design notes). The tia schematic carried 20 fF on n1
-       (routing and the Mz well) and 40 fF on out (routing and both MIM bottom plates) until it
-       was drawn. Rz gm6 within 15 % was not reached in three recorded attempts and stays on the
-       pending list.
-     - Phase margin 56.3 deg (ff_hot) to 104.4 deg on the schematic with wire estimates (make
-       review, mz_drawn) and 54.4 to 99.2 deg extracted (signoff run, tia_loop). Rz gm6 7.5 to
-       16.7 (make review, tia_op). The margins with Mz as drawn, shorted and replaced by a fixed
-       poly resistor are in the table below.
+     - Mz (w=7.8) puts Rz near 10 / gm6 at tt, with about 20 % left below the loop-gain plateau
+       that a larger Rz raises at ss_cold, and the replica is four units (F1, design notes). The
+       tia schematic carried 20 fF on n1 (routing and the Mz well) and 40 fF on out (routing and
+       both MIM bottom plates) until it was drawn. Rz gm6 within 15 % was not reached in three
+       recorded attempts and stays on the pending list.
+     - Phase margin 55.5 deg (ff_hot) to 102.7 deg on the schematic with wire estimates (make
+       review, mz_drawn) and PM_EXTRACTED extracted (signoff run, tia_loop). Rz gm6 7.2 to 16.1
+       (make review, tia_op). The margins with Mz as drawn, shorted and replaced by a fixed poly
+       resistor are in the table below.
    * - E3
      - 35 resistors had w=2 or w=1, which Magic's generators cannot draw, so the tia could not be
        drawn. Transimpedance sat 0.52 dB (ss_hot) and 0.58 dB (ff_cold) inside its limits.
@@ -225,6 +225,91 @@ Review of the first cut
      - offset_before_trim at every corner: -0.27 to 0.05 uA, sigma 0.50 uA over 10 samples
        (signoff run, offset, extracted). At tt the bench gives 0.0303 uA and the DC sweep of
        trip_sweep 0.0301 uA (make review).
+
+Review of the changed plan
+--------------------------
+
+The changes above were read against the specification by one reviewer who had only the
+specification and the changed plan, with scratch simulations of a reduced copy of the amplifier
+built from the plan's sizes (cases F1 to F4). The nulling device that F2 led to was read again the
+same way (cases G1 to G4).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - F1
+     - At ss_cold the loop gain sits 0.7 to 1.3 dB below 0 dB from 100 to 200 MHz. The single
+       2/0.35 diode of the replica has 13 mV of threshold spread, Rz spreads by 10.3 %, and in 100
+       mismatch draws 17 crossed at 150 to 230 MHz and 2 fell below 50 deg (44.3 and 49.7). The
+       mismatch rows run at tt only, where no draw shows it.
+     - serious
+     - The replica is four units (M6r, Mzr and the sink, 40 uA at the same densities), which halves
+       the spread of Mzr, and Mz is w=7.8, which leaves about 20 % between the nominal Rz and a
+       margin of 50 deg at ss_cold.
+     - make mismatch, tia_loop with the extracted tia over fixed seeds: at ss_cold 80 draws, least
+       56.3 deg, none below 50; at ff_hot 30 draws, least 52.4 deg.
+   * - F2
+     - Rz does not track 1/gm6 (7.2 to 22.6 over process, temperature and supply, skews included).
+       At sf (slow PMOS), -40 C, 1.62 V, res high the replica sink is 15 mV inside triode, Rz gm6
+       reaches 22.6 and the loop crosses at 218 to 231 MHz with 35 to 45 deg.
+     - serious
+     - Not fixed. M6 in strong inversion or longer replica devices would track, but the stack
+       does not fit in 1.62 V at -40 C. A poly clamp across Mz was tried and not adopted (G1).
+       The skew corners are outside the sign-off corners. The tracking and the sf cold case stay
+       on the pending list.
+     - make mismatch at sf cold: 25 of 40 draws below 50 deg, least 28.3 deg (extracted). make
+       review: mz_drawn at sf_cold and sf_cold_res_nom, tia_op there.
+   * - F3
+     - The offset before trim is read at the preamp output, so it leaves out the latch's offset
+       (6.1 mV at the latch, 0.08 uA at the input at tt and 0.12 uA at ff_hot).
+     - minor
+     - Not changed. The figure is printed only, and the bench's comment says that it is the trip
+       of the amplifier and preamp at mid-code. The residual offset after trim is measured
+       through the latch.
+     - residual_offset and residual_offset_mismatch (signoff run).
+   * - F4
+     - No whole-channel run starts calibration from power-up. The 20 pF zero tap needs 0.2 to
+       0.8 us to settle, so a calibration started with the supply could decide on an unsettled
+       tap.
+     - minor
+     - Not changed. The pin table requires en to rise at least 10 us after vdd and iref are
+       valid, and the power-up run shows the tap and amplifier settled by then.
+     - make review, power_up: input error 0.011 uA (tt) and 0.012 uA (ss_cold) at 10 us.
+   * - G1
+     - With a poly clamp of 8.4 kohm across a narrower Mz (w=3.2), Mz carries 43 % of the
+       conductance and tracks 1/gm6 worse than a resistor alone: from ss_hot to ss_cold Rz gm6
+       rises 66 % with the MOS and 31 % with a poly resistor. M6 runs in moderate inversion while
+       the triode Mz follows the square law. The nulling device would no longer be the technique
+       that the specification defines.
+     - serious
+     - The clamp is not adopted. The nulling device stays the replica-biased triode Mz, and its
+       tracking is listed as out of reach.
+     - make review: mz_drawn, mz_poly and mz_clamp at every corner and at sf cold.
+   * - G2
+     - The replica still runs out of headroom at sf cold with the clamp (the sink 15 to 26 mV
+       inside triode), within about 1 dB of a crossing near 250 MHz with 46 deg.
+     - serious
+     - As F2.
+     - As F2.
+   * - G3
+     - The lowest-margin corner is fs (fast PMOS, slow NMOS) at 105 C, 55.7 deg at 1.98 V against
+       58.2 deg at ff_hot in the reviewer's copy, and it is not run.
+     - minor
+     - fs at 105 C, 1.98 V and 1.62 V is added to the recorded crossings.
+     - make review: mz_drawn at fs_hot and fs_hot_vdd_low.
+   * - G4
+     - The clamped plan said that the stack's threshold spread is halved, but Mz's own spread was
+       left out (10.3 mV for w=3.2).
+     - minor
+     - Only the replica's spread is halved. Without the clamp Mz is w=7.8 (6.6 mV), and the
+       spread of Mz gate drive falls from about 15 to 9 mV.
+     - make mismatch (F1).
 
 Recorded runs
 -------------
