@@ -230,7 +230,7 @@ The estimate of the StrongARM's sampled noise beside the .noise figure came to 1
 input, 13 to 23 nA at the photodiode at 105 C, against 3 to 5 nA in the noise budget (signoff
 run, tia_noise). The pair integrated on about 5 fF of device capacitance. A 40 fF gate capacitor
 on each of its drain nodes brings the estimate to 4.5 to 7.7 nA, and the root sum of squares with
-the .noise figure to 17.8 to 19.3 nA (tia_noise at tt, ss_hot and ff_hot, 105 C, extracted). The
+the .noise figure to 17.7 to 19.3 nA (tia_noise at tt, ss_hot and ff_hot, 105 C, extracted). The
 integration takes about 80 ps longer, and the channel still calibrates and detects at ss_cold
 (signoff sim of channel).
 

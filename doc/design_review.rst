@@ -9,17 +9,20 @@ again against the specification by hand calculation and simulations of single de
 circuits (cases D1 to D4). The landed first cut was then read as a designer would, by reading the
 netlists, benches and logic only (cases E1 to E5), and its cases were checked with simulations of
 the channel before they were entered. The changes made to close them were checked once more, by a
-reading of the specification and the changed plan alone with scratch simulations of a reduced
-copy of the amplifier (cases F1 to F4, and G1 to G4 on the nulling device that F2 led to). Every case below was worked with its numbers. The limits of
-the specification were not touched.
+reading of the specification and the changed plan alone with scratch simulations of a reduced copy
+of the amplifier (cases F1 to F4, and G1 to G4 on the nulling device that F2 led to). Every case
+below was worked with its numbers. The limits of the specification were not touched.
 
-Figures in the failing-case column are hand calculations on the plan, except those of D1, D2,
-D4 and E1 to E5, which also come from simulations (schematic). Figures in the last column name
-their run. "signoff run" is ``signoff run signoff/baklava_rx.toml``, in which the tia is simulated
-extracted from its layout and the other blocks from their schematics, and "tia run" is ``signoff
-run signoff/tia.toml``. "make review" is the recorded set of runs outside the sign-off, whose
-decks are in benches/review and whose logs are written to build/review; it simulates every block
-from its schematic, with the tia's wire estimates (20 fF on n1, 40 fF on out, 10 fF on tail).
+Figures in the failing-case column are hand calculations on the plan, except those of D1, D2, D4
+and E1 to E5, which also come from simulations of the schematic, and those of F1 to G4, which come
+from the reviewers' scratch simulations of the reduced copy (schematic). Figures in the last column
+name their run. "signoff run" is ``signoff run signoff/baklava_rx.toml``, in which the tia is
+simulated extracted from its layout and the other blocks from their schematics, and "tia run" is
+``signoff run signoff/tia.toml``. "make review" is the recorded set of runs outside the sign-off,
+whose decks are in benches/review and whose logs are written to build/review. It simulates every
+block from its schematic, with the tia's wire estimates (20 fF on n1, 40 fF on out, 10 fF on
+tail). "make mismatch" runs tia_loop with the extracted tia over fixed-seed draws of the kit's
+mismatch.
 
 Findings
 --------
@@ -41,10 +44,10 @@ Findings
      - Mz and its replica diode are pfet_01v8_lvt, each in its own n-well tied to its source.
        M3, M4 and M6 are lvt. M6, its replica and the Mz pair use l=0.35, where the lvt threshold
        is lowest. p2 is placed above 200 MHz at tt.
-     - phase_margin at every corner: 54.4 to 99.2 deg (signoff run, extracted, lowest at
+     - phase_margin at every corner: 53.7 to 98.4 deg (signoff run, extracted, lowest at
        ff_hot). The replica sink keeps 0.049 V above Vdsat at ss_cold (make review,
        tia_op_ss_cold), less than the 0.15 V it had before M6r moved to l=0.5 (E1). With Mz
-       shorted the margin is 31.7 to 46.2 deg over the corners (make review, mz_shorted). This
+       shorted the margin is 31.9 to 46.4 deg over the corners (make review, mz_shorted). This
        is below the 45 deg that p2 alone should keep, and stays on the pending list.
    * - R2
      - With the zero tap hung from the resistor string alone, the tap follows the resistor corner
@@ -53,9 +56,9 @@ Findings
      - The string stands on a diode-connected replica of M1 at its current density, so the tap is
        VGS1 + 0.3 V.
      - At ss, -40 C, 1.62 V with res low the zero tap is 0.908 V, M5 keeps 0.107 V above Vdsat,
-       the preamp tail 0.118 V and the phase margin is 84.2 deg (make review,
+       the preamp tail 0.118 V and the phase margin is 82.7 deg (make review,
        headroom_ss_cold_res_low and tia_loop_ss_cold_res_low). At ff, 105 C, 1.62 V with res low
-       the tap is 0.806 V, M5 keeps 0.079 V, the preamp tail 0.112 V and the margin is 58.0 deg
+       the tap is 0.806 V, M5 keeps 0.079 V, the preamp tail 0.112 V and the margin is 57.2 deg
        (make review, headroom_ff_hot_vdd_low and tia_loop_ff_hot_vdd_low).
    * - R3
      - The current noise of the string source and its 10:1 mirror reaches the input through Cin
@@ -129,8 +132,8 @@ Findings
      - See E2. M6 and M6r are now at l=0.5, and Mz is sized for margin at both ends of the
        corners. Tracking within 15 % is out of reach within 1.62 V (pending, with three recorded
        attempts).
-     - tia_op prints Rz gm6 at every corner: 7.5 (ff_hot) to 16.7 (ss_cold) against 10.1 at tt
-       (make review). phase_margin at every corner, lowest 54.4 deg at ff_hot (signoff run,
+     - tia_op prints Rz gm6 at every corner: 7.2 (ff_hot) to 16.1 (ss_cold) against 9.7 at tt
+       (make review). phase_margin at every corner, lowest 53.7 deg at ff_hot (signoff run,
        extracted).
    * - D2
      - The RC logic-clock delay spreads from 7.8 ns (ff_cold) to 17 ns (ss_cold). The decision
@@ -146,8 +149,8 @@ Findings
      - serious
      - The filter capacitors are tied to vdd.
      - A 10 mV supply step with a 1 ns edge moves the zero tap by 0.075 mV at tt and 0.131 mV at
-       ss_cold (make review, supply_step). The input error peaks at 0.74 uA (tt) and 0.65 uA
-       (ss_cold) through another supply path, not the tap, and is under 10 nA after 31 to 34 ns.
+       ss_cold (make review, supply_step). The input error peaks at 0.74 uA (tt) and 0.64 uA
+       (ss_cold) through another supply path, not the tap, and is under 10 nA after 34 to 39 ns.
    * - D4
      - A falling logic net coupled onto the second RC node of the clock delay by 12 fF or more
        gives a second clock edge.
@@ -190,7 +193,7 @@ Review of the first cut
        both MIM bottom plates) until it was drawn. Rz gm6 within 15 % was not reached in three
        recorded attempts and stays on the pending list.
      - Phase margin 55.5 deg (ff_hot) to 102.7 deg on the schematic with wire estimates (make
-       review, mz_drawn) and PM_EXTRACTED extracted (signoff run, tia_loop). Rz gm6 7.2 to 16.1
+       review, mz_drawn) and 53.7 to 98.4 deg extracted (signoff run, tia_loop). Rz gm6 7.2 to 16.1
        (make review, tia_op). The margins with Mz as drawn, shorted and replaced by a fixed poly
        resistor are in the table below.
    * - E3
@@ -200,7 +203,7 @@ Review of the first cut
      - Every poly resistor in every block is one of the kit's fixed-width devices (res_high_po
        0p35, 0p69 and 1p41). Rf is ten res_high_po_1p41 units of l=3.19 (1012 ohm at tt), and the
        string's step and level shift use the same unit.
-     - lvs of the drawn tia: 91 devices and 7 ports match (tia run). Transimpedance extracted
+     - lvs of the drawn tia: 100 devices and 7 ports match (tia run). Transimpedance extracted
        78.62 dBohm (ff_cold) to 81.44 dBohm (ss_hot), 0.62 dB and 0.56 dB inside the limits
        (tia run and signoff run, tia_ac).
    * - E4
@@ -214,7 +217,7 @@ Review of the first cut
        minimum size, the preamp pair is lvt, and the comparator has 40 fF integration capacitors.
      - noise 17.3 nA (tt), 17.2 nA (ss_hot) and 17.7 nA (ff_hot) at 105 C (signoff run,
        tia_noise, extracted). The comparator's estimate is 4.5 to 7.7 nA, and the root sum of
-       squares 17.8 to 19.3 nA.
+       squares 17.7 to 19.3 nA.
    * - E5
      - The offset before trim was inferred from the final code as if the DAC were ideal and
        unclipped.
@@ -222,7 +225,7 @@ Review of the first cut
      - The offset bench measures the trip at mid-code. With the clock held off the logic keeps
        code 32 on the zero tap while the photocurrent sweeps from -6 to +6 uA and back, and the
        mean of the two zero crossings of the preamp output is printed.
-     - offset_before_trim at every corner: -0.27 to 0.05 uA, sigma 0.50 uA over 10 samples
+     - offset_before_trim at every corner: -0.27 to 0.05 uA, sigma 0.25 uA over 10 samples
        (signoff run, offset, extracted). At tt the bench gives 0.0303 uA and the DC sweep of
        trip_sweep 0.0301 uA (make review).
 
@@ -302,7 +305,8 @@ same way (cases G1 to G4).
        58.2 deg at ff_hot in the reviewer's copy, and it is not run.
      - minor
      - fs at 105 C, 1.98 V and 1.62 V is added to the recorded crossings.
-     - make review: mz_drawn at fs_hot and fs_hot_vdd_low.
+     - make review: mz_drawn at fs_hot 53.8 deg and at fs_hot_vdd_low 55.3 deg (schematic with
+       wire estimates), above the limit and below the 55 deg aimed at on the schematic.
    * - G4
      - The clamped plan said that the stack's threshold spread is halved, but Mz's own spread was
        left out (10.3 mV for w=3.2).
@@ -315,9 +319,11 @@ Recorded runs
 -------------
 
 ``make review`` runs the decks below with ngspice at the corners named, from the schematic of
-every block with the tia's wire estimates. The corners are those of the sign-off, and the
-crossings ss_cold_res_low (ss, -40 C, 1.62 V, res and cap low) and ff_hot_vdd_low (ff, 105 C,
-1.62 V, res and cap low). Its results are:
+every block with the tia's wire estimates. The corners are those of the sign-off and the crossings
+ss_cold_res_low (ss, -40 C, 1.62 V, res and cap low), ff_hot_vdd_low (ff, 105 C, 1.62 V, low),
+sf_cold (slow PMOS and fast NMOS, -40 C, 1.62 V, high), sf_cold_res_nom (the same with nominal
+passives), fs_hot (fast PMOS and slow NMOS, 105 C, 1.98 V, low) and fs_hot_vdd_low (the same at
+1.62 V). ``make mismatch`` runs the extracted loop over fixed seeds. Their results are:
 
 .. list-table::
    :header-rows: 1
@@ -325,27 +331,39 @@ crossings ss_cold_res_low (ss, -40 C, 1.62 V, res and cap low) and ff_hot_vdd_lo
    * - Run
      - Corner
      - Result
-   * - mz_drawn, mz_shorted and mz_poly (tia_loop with Mz as drawn, shorted, and replaced by a
-       res_high_po_0p69 of its tt value, 4.8 kohm)
+   * - mz_drawn, mz_shorted, mz_poly and mz_clamp (tia_loop with Mz as drawn, shorted, replaced
+       by a res_high_po_0p69 of its tt value of 4.6 kohm, and narrowed to w=3.2 with an 8.4 kohm
+       res_high_po_0p35 across it)
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - phase margin as drawn 73.8, 104.4, 77.4, 69.7 and 56.3 deg; shorted 38.5, 46.2, 41.3, 35.6
-       and 31.7 deg, not met against the 45 deg that p2 alone should keep; fixed resistor 73.3,
-       93.6, 79.2, 66.9 and 56.6 deg. The replica bias gives no more margin than a fixed
-       resistor at these corners, because Rz does not follow 1/gm6 (E2, design notes).
+     - phase margin as drawn 72.7, 102.7, 76.1, 68.7 and 55.5 deg; shorted 38.7, 46.4, 41.5, 35.8
+       and 31.9 deg, not met against the 45 deg that p2 alone should keep; fixed resistor 72.1,
+       91.9, 77.9, 65.9 and 55.9 deg; clamped 74.1, 96.9, 78.9, 68.8 and 57.5 deg. At these corners
+       the replica bias gives no more margin than a fixed resistor, because Rz does not follow
+       1/gm6 (E2, G1, design notes).
+   * - mz_drawn and mz_clamp
+     - sf_cold, sf_cold_res_nom, fs_hot, fs_hot_vdd_low
+     - as drawn 38.2, 53.9, 53.8 and 55.3 deg, not met at sf_cold; clamped 104.9, 91.0, 55.5 and
+       56.0 deg
    * - tia_op (operating point, saturation margins, Rz gm6, open-loop gain)
-     - tt, ss_cold, ss_hot, ff_cold, ff_hot and both crossings
-     - Rz gm6 10.1, 16.7, 9.8, 10.6 and 7.5, 16.1 and 8.1 at the crossings, not within 15 %;
-       open-loop gain 50.9 to 58.5 dB; least margin above Vdsat 0.10 V (M4, ff_hot), 0.079 V (M5,
-       ff_hot_vdd_low), 0.51 V (M6), 0.66 V (M7) and 0.049 V (replica sink, ss_cold), met
+     - sign-off corners and the crossings
+     - Rz gm6 9.7 (tt), 16.1 (ss_cold), 9.4 (ss_hot), 10.2 (ff_cold), 7.2 (ff_hot), 15.4, 7.8, 22.6,
+       22.0, 6.9 and 7.4 at the crossings in the order above, not within 15 %; open-loop gain 47.9
+       (fs_hot) to 58.5 dB; least margin above Vdsat 0.10 V (M4, ff_hot), 0.079 V (M5,
+       ff_hot_vdd_low), 0.51 V (M6), 0.66 V (M7), and the replica sink 0.049 V at ss_cold and
+       -0.015 V at sf_cold, where it is in triode
    * - mz_long, mz_long_replica and mz_narrow_replica (tia_op with Mz and Mzr at l=0.5, with Mzr
-       alone at l=0.5, and with Mzr at w=1 and Mz at w=3.75)
+       alone at l=0.5, and with Mzr at w=1 and Mz at half its width)
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
-     - Rz gm6 9.0 to 20.2 (10.7 at tt), 5.0 to 9.4 (5.8 at tt) and 10.7 to 20.1 (12.6 at tt), not
-       within 15 %; the replica sink is 0.027, 0.027 and 0.017 V below Vdsat at ss_cold
+     - Rz gm6 8.7 to 19.4 (10.3 at tt), 4.8 to 9.0 (5.6 at tt) and 10.3 to 19.4 (12.1 at tt), not
+       within 15 %; the replica sink is 0.027, 0.027 and 0.017 V inside triode at ss_cold
+   * - make mismatch (tia_loop, tia extracted)
+     - ss_cold (80 seeds), sf_cold (40), ff_hot (30)
+     - least phase margin 56.3, 28.3 and 52.4 deg; below 50 deg 0, 25 and 0 draws, not met at
+       sf_cold
    * - headroom and tia_loop
      - ss_cold_res_low, ff_hot_vdd_low, ss_cold
      - zero tap 0.908, 0.806 and 0.989 V; M5 0.107, 0.079 and 0.173 V and the preamp tail 0.118,
-       0.112 and 0.185 V above Vdsat; phase margin 84.2, 58.0 and 104.4 deg, met
+       0.112 and 0.185 V above Vdsat; phase margin 82.7, 57.2 and 102.7 deg, met
    * - trip_sweep (DC sweep of the photocurrent at codes 32 and 48)
      - tt, ss_hot
      - trip 0.030 and -3.179 uA at tt, -0.185 and -3.381 uA at ss_hot
@@ -360,8 +378,8 @@ crossings ss_cold_res_low (ss, -40 C, 1.62 V, res and cap low) and ff_hot_vdd_lo
      - input error 0.011 and 0.012 uA at 10 us after the supply ramp starts, met
    * - supply_step (10 mV step of vdd with a 1 ns edge)
      - tt, ss_cold
-     - zero tap moves 0.075 and 0.131 mV; input error peaks at 0.74 and 0.65 uA and is under
-       10 nA after 31 and 34 ns
+     - zero tap moves 0.075 and 0.131 mV; input error peaks at 0.74 and 0.64 uA and is under
+       10 nA after 39 and 34 ns
    * - offset_low_threshold (offset bench with 0.4 uA added after calibration)
      - tt
      - det is 1 at the held 0.75 uA and no residual offset is printed, as required

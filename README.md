@@ -60,27 +60,29 @@ over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot; noise at the three 
 | Parameter | Limit | Typical (tt) | Worst | Bench |
 |---|---|---|---|---|
 | transimpedance at DC, extracted | 78 to 82 dBohm | 80.09 dBohm | 78.62 (ff_cold), 81.44 (ss_hot) | tia_ac |
-| -3 dB bandwidth, extracted | at least 20 MHz (30 MHz stretch at tt) | 32.7 MHz | 25.2 MHz (ss_hot) | tia_ac |
-| phase margin, extracted | at least 50 deg | 71.4 deg | 54.4 deg (ff_hot) | tia_loop |
+| -3 dB bandwidth, extracted | at least 20 MHz (30 MHz stretch at tt) | 32.9 MHz | 25.3 MHz (ss_hot) | tia_ac |
+| phase margin, extracted | at least 50 deg | 70.5 deg | 53.7 deg (ff_hot) | tia_loop |
 | input-referred noise, 1 kHz to 20 MHz, 105 C, extracted | at most 20 nA | 17.3 nA | 17.7 nA (ff_hot) | tia_noise |
-| residual offset after trim, extracted | at most 0.25 uA | 0.08 uA | 0.08 uA | offset |
-| residual offset, 10 mismatch samples at tt, extracted | at most 0.25 uA | | 0.08 uA | offset |
-| offset before trim (trip at mid-code), extracted | printed | 0.03 uA | -0.27 uA (ff_hot), sigma 0.50 uA over 10 samples | offset |
+| residual offset after trim, extracted | at most 0.25 uA | 0.08 uA | 0.10 uA (ss_cold) | offset |
+| residual offset, 10 mismatch samples at tt, extracted | at most 0.25 uA | | 0.10 uA | offset |
+| offset before trim (trip at mid-code), extracted | printed | 0.03 uA | -0.27 uA (ff_hot), sigma 0.25 uA over 10 samples | offset |
 | calibration time from en, extracted | at most 1.5 us | 1.16 us | 1.17 us (ss_cold) | channel |
-| supply current, extracted | at most 0.8 mA at tt | 0.53 mA | | channel |
+| supply current, extracted | at most 0.8 mA at tt | 0.56 mA | | channel |
 | function (calibrates, detects 2 uA pulses, rejects dark input), extracted | 1 | 1 | 1 at every corner | channel |
-| detection delay from the pulse edge, extracted | printed | 35.4 ns | 35.7 ns (ss_cold) | channel |
+| detection delay from the pulse edge, extracted | printed | 35.5 ns | 35.9 ns (ss_hot) | channel |
 
 The noise row is an estimate from .noise at the preamp's differential output with the threshold
 tap selected, with the shot noise of the dark and threshold currents. ngspice has no periodic noise
 analysis, so tia_noise also prints the comparator's sampled noise as an estimate from its devices
-(4.5 to 7.7 nA at the photodiode) and the root sum of both (17.8 to 19.3 nA); neither is a row.
+(4.5 to 7.7 nA at the photodiode) and the root sum of both (17.7 to 19.3 nA); neither is a row.
 
 Every transistor row is met at every corner with the tia extracted. The model, the logic bench,
-the logic flow and two of the planted faults are not built yet, and one design aim is out of reach:
-the nulling resistance does not track 1/gm6 within 15 % over the corners (Rz gm6 from 7.5 to 16.7).
-They stand in [signoff/pending](signoff/pending) with their reasons, and the run of the channel's
-configuration ends in SIGNOFF OPEN. The tia configuration ends in SIGNOFF PASS.
+the logic flow and two of the planted faults are not built yet. Two design aims are not met: the
+nulling resistance does not track 1/gm6 within 15 % over the corners (Rz gm6 from 7.2 to 16.1),
+and at the slow-PMOS skew corner (sf, -40 C, 1.62 V), which is outside the sign-off corners, its
+replica runs out of headroom and the loop can fall below 50 deg under mismatch. They stand in
+[signoff/pending](signoff/pending) with their reasons, and the run of the channel's configuration
+ends in SIGNOFF OPEN. The tia configuration ends in SIGNOFF PASS.
 
 ## Blocks
 
@@ -118,7 +120,8 @@ the gate of Mz on the wrong node of its replica stack, and a via left out of the
 
 `make sizing` prints the square-law fits and the predicted against the simulated operating point
 of every TIA device. `make review` repeats the recorded runs of the design review outside the
-sign-off corners.
+sign-off corners, and `make mismatch` the phase margin of the extracted loop over fixed-seed
+mismatch draws at ss_cold, sf cold and ff_hot.
 
 The project needs ngspice (with d_cosim and the Icarus interface), Icarus Verilog, Magic, the SKY130 PDK
 under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the project's
