@@ -15,7 +15,7 @@ below was worked with its numbers. The limits of the specification were not touc
 
 Figures in the failing-case column are hand calculations on the plan, except those of D1, D2, D4
 and E1 to E5, which also come from simulations of the schematic, and those of F1 to G4, which come
-from the reviewers' scratch simulations of the reduced copy (schematic). Figures in the last column
+from scratch simulations of the reduced copy made in that reading (schematic). Figures in the last column
 name their run. "signoff run" is ``signoff run signoff/baklava_rx.toml``, in which the tia is
 simulated extracted from its layout and the other blocks from their schematics, and "tia run" is
 ``signoff run signoff/tia.toml``. "make review" is the recorded set of runs outside the sign-off,
@@ -232,10 +232,9 @@ Review of the first cut
 Review of the changed plan
 --------------------------
 
-The changes above were read against the specification by one reviewer who had only the
-specification and the changed plan, with scratch simulations of a reduced copy of the amplifier
-built from the plan's sizes (cases F1 to F4). The nulling device that F2 led to was read again the
-same way (cases G1 to G4).
+The changes above were read with only the specification and the changed plan at hand, and checked
+with scratch simulations of a reduced copy of the amplifier built from the plan's sizes (cases F1
+to F4). The nulling device that F2 led to was read again the same way (cases G1 to G4).
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +301,7 @@ same way (cases G1 to G4).
      - As F2.
    * - G3
      - The lowest-margin corner is fs (fast PMOS, slow NMOS) at 105 C, 55.7 deg at 1.98 V against
-       58.2 deg at ff_hot in the reviewer's copy, and it is not run.
+       58.2 deg at ff_hot in the reduced copy, and it is not run.
      - minor
      - fs at 105 C, 1.98 V and 1.62 V is added to the recorded crossings.
      - make review: mz_drawn at fs_hot 53.8 deg and at fs_hot_vdd_low 55.3 deg (schematic with
