@@ -88,7 +88,8 @@ review: build
 			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
 		done; \
 	done
-	@for corner in ss_cold_res_low ff_hot_vdd_low ss_cold; do \
+	@$(call review_deck,benches/review/headroom.sp,ss_cold,$(BLOCKS),headroom_ss_cold)
+	@for corner in ss_cold_res_low ff_hot_vdd_low; do \
 		$(call review_deck,benches/review/headroom.sp,$$corner,$(BLOCKS),headroom_$$corner); \
 		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),tia_loop_$$corner); \

@@ -359,7 +359,7 @@ passives), fs_hot (fast PMOS and slow NMOS, 105 C, 1.98 V, low) and fs_hot_vdd_l
      - ss_cold (80 seeds), sf_cold (40), ff_hot (30)
      - least phase margin 56.3, 28.3 and 52.4 deg; below 50 deg 0, 25 and 0 draws, not met at
        sf_cold
-   * - headroom and tia_loop
+   * - headroom and tia_loop (at ss_cold, tia_loop is mz_drawn_ss_cold)
      - ss_cold_res_low, ff_hot_vdd_low, ss_cold
      - zero tap 0.908, 0.806 and 0.989 V; M5 0.107, 0.079 and 0.173 V and the preamp tail 0.118,
        0.112 and 0.185 V above Vdsat; phase margin 82.7, 57.2 and 102.7 deg, met
