@@ -5,15 +5,17 @@
 xclk_latch clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4 $ _4 for tens of fF of strongarm clock
 
 * logic clock delay
-* Two rc sections of kit passives make the 10 ns, because a chain of delay
-* cells cost most of the channel's simulation time. Keep logic wiring off the
-* rc nodes, which slew for 13 to 25 ns.
+* Two rc sections of kit passives make the delay (9.9 to 22 ns over the
+* corners), because a chain of delay cells cost most of the channel's
+* simulation time. The decision is valid 7.5 ns after the strobe, so the
+* shortest delay must stay above that. Keep logic wiring off the rc nodes,
+* which slew for tens of ns.
 xdelay_in clk vss vss vdd vdd delay_drive sky130_fd_sc_hd__buf_1 $ isolates clk from the rc load
 xrdelay1 delay_drive delay1 vss sky130_fd_pr__res_high_po_0p69 l=146.6 $ about 70 kohm
-xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF, 5 ns to half swing with xrdelay1
+xcdelay1 delay1 vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2 $ about 140 fF, keeps clk_logic 9.8 ns or more behind clk
 xdelay_mid delay1 vss vss vdd vdd delay_restore sky130_fd_sc_hd__buf_1 $ restores the edge
 xrdelay2 delay_restore delay2 vss sky130_fd_pr__res_high_po_0p69 l=146.6
-xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xdelay_out delay2 vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_2 $ _2 drives the bridge and wiring
 
 * switch drive pairs

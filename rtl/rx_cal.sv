@@ -24,8 +24,8 @@ module rx_cal (
     logic [2:0] count;
 
     // enable synchroniser
-    // en is asserted asynchronously and released on clk_logic, so a new rising
-    // edge always restarts from the reset code.
+    // en low clears it at once; its output releases the registers below on a
+    // clk_logic edge, so a new rising edge always restarts from the reset code.
     always_ff @(posedge clk_logic or negedge en) begin
         if (!en)
             enable_sync <= 2'b00;
@@ -35,8 +35,8 @@ module rx_cal (
 
     assign running = enable_sync[1];
 
-    always_ff @(posedge clk_logic or negedge en) begin
-        if (!en) begin
+    always_ff @(posedge clk_logic or negedge running) begin
+        if (!running) begin
             state <= SETTLE;
             count <= 3'd0;
             trim  <= 6'b100000;
@@ -44,7 +44,7 @@ module rx_cal (
             sel   <= 1'b0;
             done  <= 1'b0;
             det   <= 1'b0;
-        end else if (running) begin
+        end else begin
             case (state)
 
                 // settle
