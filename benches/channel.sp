@@ -14,13 +14,21 @@ ipd pd 0 pwl(0 0
 + 2604.5n 0 2605.5n 2u 2654.5n 2u 2655.5n 0)
 
 .control
+save v(vdd) i(vsupply) v(en) v(done) v(det) v(trim_readout) v(xdut.zero) v(xdut.out) v(xdut.dec) @ipd[current]
 tran 0.5n 3.02u
+
+* detection delay
+* The bench's post script reads the photodiode current and the decision.
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata detection.dat @ipd[current] v(xdut.dec)
+wrdata calibration.dat v(en) v(trim_readout) v(done)
 
 let supply = v(vdd)[0]
 let en_level = v(en) / supply
 let done_level = v(done) / supply
 let det_level = v(det) / supply
-let dec_level = v(xdut.dec) / supply
 
 * operating point with en low
 * The logic outputs are unknown at the operating point, so the bridges hold
@@ -57,11 +65,7 @@ while strobe lt 2960e-9
 end
 let function_ok = op_ok & (done_time gt enable_time) & (misses eq 0) & (detected eq 3)
 
-* detection delay and supply current
-let pulse_edge = 1750e-9 - first_lead
-let search_start = pulse_edge + 1e-9
-meas tran decision_time when dec_level=0.5 rise=1 from=$&search_start
-let detection_delay_ns = (decision_time - pulse_edge) * 1e9
+* supply current
 meas tran supply_average avg i(vsupply) from=1300n to=1700n
 let supply_current_ma = -supply_average * 1e3
 
@@ -70,7 +74,6 @@ echo "trim_code = $&trim_code"
 echo "misses = $&misses"
 echo "calibration_time_us = $&calibration_time_us"
 echo "function_ok = $&function_ok"
-echo "detection_delay_ns = $&detection_delay_ns"
 echo "supply_current_ma = $&supply_current_ma"
 .endc
 .end

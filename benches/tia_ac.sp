@@ -43,5 +43,10 @@ meas ac peak_dbohm max z
 let peaking_db = peak_dbohm - transimpedance_dbohm
 echo "peaking_db = $&peaking_db"
 echo "bandwidth_mhz = $&bandwidth_mhz"
+
+* response for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata tia_ac.dat z
 .endc
 .end

@@ -56,5 +56,11 @@ meas ac crossing_hz when loop_mag=1 fall=last
 meas ac crossing_deg find loop_deg when loop_mag=1 fall=last
 let phase_margin_deg = 180 + crossing_deg
 echo "phase_margin_deg = $&phase_margin_deg"
+
+* loop gain for the datasheet
+let loop_db = vdb(loop)
+set wr_singlescale
+set wr_vecnames
+wrdata tia_loop.dat loop_db loop_deg
 .endc
 .end

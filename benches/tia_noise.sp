@@ -67,5 +67,10 @@ let latch_noise_na = sqrt(latch_variance) / decision_gain * 1e9
 let decision_noise_na = sqrt($noise_value^2 + latch_noise_na^2)
 echo "latch_noise_na = $&latch_noise_na"
 echo "decision_noise_na = $&decision_noise_na"
+
+* input-referred density for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata tia_noise.dat inoise_spectrum
 .endc
 .end

@@ -273,3 +273,23 @@ Recorded run read and written as one file
 The first ``make review`` built the deck of offset_low_threshold from a file of the same name,
 which it truncated, and the run failed. The patched copies now have their own names
 (``*_deck.sp``).
+
+Logic clock ahead of the decision at ff_cold
+--------------------------------------------
+
+The decision is valid 7.5 ns after the rising clk edge, and rx_cal registers it on clk_logic in
+the same cycle. With 100 fF in each RC section of the logic-clock delay, clk_logic rose 7.49 ns
+after clk at ff_cold (block deck of the drivers alone, 10 fF load), so the logic could take the
+previous decision there. Each section now has a 8.2 by 8.2 um capacitor, and the delay is 9.9 ns
+(ff_cold), 14.4 ns (tt) and 22.0 ns (ss_cold) in the same deck. The DAC step then has at least
+76 ns to settle before the next strobe. calibration_time, function and residual_offset hold at
+every corner (signoff run, extracted).
+
+Calibration registers released by the raw enable
+------------------------------------------------
+
+rx_cal's state, trim and flag registers had en itself as their asynchronous reset. A rising en
+close to a clk_logic edge then released them at an arbitrary point of the clock cycle, where a
+recovery violation could leave the state register in an illegal code. They now take their reset
+from the second stage of the enable synchroniser, which en low still clears at once, so the
+release always follows a clk_logic edge. The search starts on the same cycle as before.

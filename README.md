@@ -24,7 +24,7 @@ over process, supply and temperature.
   dark        |     |                                   |     clk     v
   current)    |     +---- zero -----+---- tap_mux ------+      |  +----------------+
               |                     |       ^  sel             +->| rx_cal (SAR)   |<-- en
-        trim_dac <-- trim, half     |       |        clk_logic -->| on clk + 10 ns |
+        trim_dac <-- trim, half     |       |        clk_logic -->| clk delayed    |
               ^         ref_string -+- threshold                  +----------------+
               |                                                            |
               +--------------------------------------- trim[5:0], half, sel, done, det
@@ -45,8 +45,8 @@ over process, supply and temperature.
 
 A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. An
 edge closer to the strobe leaves the amplifier unsettled, and a later one leaves the pulse ended
-before the strobe. The logic registers each decision about 10 ns after the rising clk edge (7.8 to
-17 ns over the corners, from a schematic simulation of the delay sections alone), and det follows one strobe later.
+before the strobe. The logic registers each decision on clk_logic, 9.9 to 22 ns after the rising clk edge over
+the corners (14.4 ns at tt, schematic of the drivers block alone), and det follows one strobe later.
 
 ## Results
 
