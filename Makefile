@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff sizing review mismatch gds clean
+.PHONY: all build channel check test signoff datasheet sizing review mismatch gds clean
 
 all: build channel
 
@@ -25,6 +25,11 @@ signoff: build gds
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \
 	done
+
+# results table and curves, from the run folders that make signoff leaves
+datasheet:
+	$(PYTHON) -m baklava_rx.datasheet
+	$(PYTHON) -m baklava_rx.plots
 
 # drawn blocks
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

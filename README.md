@@ -50,39 +50,14 @@ the corners (14.4 ns at tt, schematic of the drivers block alone), and det follo
 
 ## Results
 
-The tia cell (amplifier, feedback network and nulling device) is drawn and extracted. Every figure
-below comes from `signoff run signoff/baklava_rx.toml`, in which the tia is simulated from its
-extracted layout and every other block from its schematic. The transimpedance of the drawn cell
-alone, from `signoff run signoff/tia.toml`, has the same values. The worst figure is taken
-over the five corners (tt, ss_cold, ss_hot, ff_cold, ff_hot; noise at the three process corners at
-105 C). Each names its bench.
+The tia cell (amplifier, feedback network and nulling device) is drawn, and every transistor
+figure comes from a simulation with the tia extracted from its layout and the other blocks from
+their schematics. The worst figure is taken over the five corners (tt, ss_cold, ss_hot, ff_cold,
+ff_hot), and noise over the three process corners at 105 C. The datasheet,
+[doc/datasheet.md](doc/datasheet.md), has the same table with the operating conditions and curves.
 
-| Parameter | Limit | Typical (tt) | Worst | Bench |
-|---|---|---|---|---|
-| transimpedance at DC, extracted | 78 to 82 dBohm | 80.09 dBohm | 78.62 (ff_cold), 81.44 (ss_hot) | tia_ac |
-| -3 dB bandwidth, extracted | at least 20 MHz (30 MHz stretch at tt) | 32.9 MHz | 25.3 MHz (ss_hot) | tia_ac |
-| phase margin, extracted | at least 50 deg | 70.5 deg | 53.7 deg (ff_hot) | tia_loop |
-| input-referred noise, 1 kHz to 20 MHz, 105 C, extracted | at most 20 nA | 17.3 nA | 17.7 nA (ff_hot) | tia_noise |
-| residual offset after trim, extracted | at most 0.25 uA | 0.08 uA | 0.10 uA (ss_cold) | offset |
-| residual offset, 10 mismatch samples at tt, extracted | at most 0.25 uA | | 0.10 uA | offset |
-| offset before trim (trip at mid-code), extracted | printed | 0.03 uA | -0.27 uA (ff_hot), sigma 0.25 uA over 10 samples | offset |
-| calibration time from en, extracted | at most 1.5 us | 1.16 us | 1.17 us (ss_cold) | channel |
-| supply current, extracted | at most 0.8 mA at tt | 0.56 mA | | channel |
-| function (calibrates, detects 2 uA pulses, rejects dark input), extracted | 1 | 1 | 1 at every corner | channel |
-| detection delay from the pulse edge, extracted | printed | 35.5 ns | 35.9 ns (ss_hot) | channel |
-
-The noise row is an estimate from .noise at the preamp's differential output with the threshold
-tap selected, with the shot noise of the dark and threshold currents. ngspice has no periodic noise
-analysis, so tia_noise also prints the comparator's sampled noise as an estimate from its devices
-(4.5 to 7.7 nA at the photodiode) and the root sum of both (17.7 to 19.3 nA); neither is a row.
-
-Every transistor row is met at every corner with the tia extracted. The model, the logic bench,
-the logic flow and two of the planted faults are not built yet. Two design aims are not met: the
-nulling resistance does not track 1/gm6 within 15 % over the corners (Rz gm6 from 7.2 to 16.1),
-and at the slow-PMOS skew corner (sf, -40 C, 1.62 V), which is outside the sign-off corners, its
-replica runs out of headroom and the loop can fall below 50 deg under mismatch. They stand in
-[signoff/pending](signoff/pending) with their reasons, and the run of the channel's configuration
-ends in SIGNOFF OPEN. The tia configuration ends in SIGNOFF PASS.
+<!-- results table, written by python3 -m baklava_rx.datasheet from the values of signoff run; not edited by hand -->
+<!-- end of results table -->
 
 ## Blocks
 

@@ -1,0 +1,97 @@
+# baklava-rx receiver channel
+
+baklava-rx is one receiver channel of a synchronous light curtain, in SKY130 on the 1.8 V devices. A
+photodiode current enters a 10 kohm transimpedance amplifier, and a StrongARM comparator strobed by
+the 10 MHz clock decides whether the current exceeds 1 uA. At power-up a six-bit successive
+approximation trims the decision offset with a current DAC at the input node, so the threshold is
+right before the first emitter pulse. The amplifier is a two-stage Miller op-amp whose nulling
+resistor is a triode PMOS biased from a replica of the second stage.
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V, ground |
+| iref | input | 10 uA reference current, sourced into the pin |
+| pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
+| clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
+| en | input | low holds the logic in reset; a rising edge starts calibration |
+| det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
+| done | output | calibration complete |
+| trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| supply | 1.62 to 1.98 V |
+| temperature | -40 to 105 C |
+| reference current | 10 uA |
+| clock | 10 MHz, 50 % duty, 1 ns edges |
+| photodiode capacitance | 1.5 pF |
+| photodiode dark current | up to 0.22 uA at 105 C, within the trim range |
+| en after power-up | at least 10 us after vdd and iref are valid |
+| input pulse | leading edge 20 to 45 ns before a rising clk edge, at least 50 ns long |
+
+The analog part is biased whenever vdd and iref are present. en only starts the logic.
+
+## Operation
+
+rx_cal runs on clk_logic, which the drivers block makes from clk with two RC sections (9.9 to 22 ns
+behind clk over the corners). The comparator decides on the rising clk edge, its decision is
+valid 7.5 ns later, and rx_cal registers it on the next clk_logic edge, so the DAC is updated
+within the strobe's cycle and the amplifier has at least 76 ns to settle.
+
+| Step | Cycles | Action |
+|---|---|---|
+| reset | en low | trim = 32, half = 0, sel = zero tap, done = 0, det = 0 |
+| synchronise | 2 | en passes a two-stage synchroniser, which then releases the registers |
+| settle | 3 | the amplifier settles from the release |
+| search | 6 | one bit a cycle, MSB first; a bit stays set when the decision is 0 |
+| threshold | 1 | half = 1 centres the residual, sel = threshold tap |
+| done | | done = 1, and det takes each strobe's decision |
+
+Taking en low at any time resets the logic, and a new rising edge recalibrates. The search ends
+at the code just below the trip point, and the half-unit cell centres the error to within half an
+LSB (0.1 uA). An offset beyond the DAC range of +-6.4 uA leaves trim at 0 or 63.
+
+A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. The
+detection delay, from the pulse's leading edge to the comparator decision that it causes, is
+therefore the pulse's lead on the strobe plus about 0.5 ns of comparator delay. The channel bench
+applies pulses leading by 20, 35 and 45 ns and prints the worst.
+
+## Results
+
+Every transistor figure comes from a simulation in which the tia is extracted from its layout and
+the other blocks are schematics with estimated wire loads. The worst figure is taken over the five
+corners (tt, ss_cold, ss_hot, ff_cold, ff_hot), and noise over the three process corners at 105 C.
+Each table names the run that made it.
+
+<!-- results table, written by python3 -m baklava_rx.datasheet from the values of signoff run; not edited by hand -->
+<!-- end of results table -->
+
+The noise row is an estimate from .noise at the preamp's differential output with the threshold
+tap selected, with the shot noise of the dark and threshold currents. ngspice has no periodic
+noise analysis, so tia_noise also prints the comparator's sampled noise as an estimate from its
+devices and the root sum of both; neither is a row.
+
+## Curves
+
+![Transimpedance against frequency at the five corners](plots/transimpedance.png)
+
+![Loop gain and phase at the five corners](plots/loop_gain.png)
+
+![Input-referred noise density at 105 C](plots/noise_density.png)
+
+![Calibration at tt](plots/calibration.png)
+
+![Residual offset of the model's calibration draws](plots/yield.png)
+
+## Layout
+
+The tia cell (amplifier, feedback network and nulling device) is drawn by layout/tia.tcl with
+Magic's device generators: common-centroid input pair and mirror with dummies, Rf units with end
+dummies, Mz beside its four-unit replica, and guard rings. It covers 7952 um2 and carries 534 fF
+of extracted wiring capacitance (`signoff run signoff/tia.toml`).
+
+![tia layout](plots/tia_layout.png)
