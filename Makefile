@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff sizing review mismatch gds clean
+.PHONY: all build channel check test signoff sizing review mismatch gds flow clean
 
 all: build channel
 
@@ -38,6 +38,10 @@ build/gds/tia.gds: layout/tia.tcl
 
 sizing:
 	$(PYTHON) -m baklava_rx.sizing tt
+
+# rx_cal placed and routed, in build/flow
+flow:
+	flow/run.sh
 
 # recorded runs outside the sign-off corners, kept in doc/design_review.rst
 REVIEW := build/review
