@@ -112,6 +112,9 @@ review: build
 		inject=$$(echo "$$trip" | awk -v code=$$code '{ print ($$1 - (code == 32 ? 0.05 : 0.04)) * 1e-6 }'); \
 		$(call review_deck,benches/review/trip_calibration.sp,ss_hot,$(BLOCKS),trip_calibration_$$code,inject=$$inject); \
 	done
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot sf_cold_vdd_high fs_cold; do \
+		$(call review_deck,benches/review/logic_clock.sp,$$corner,$(BLOCKS),logic_clock_$$corner); \
+	done
 	@for corner in tt ss_cold; do \
 		$(call review_deck,benches/review/power_up.sp,$$corner,$(BLOCKS),power_up_$$corner); \
 		$(call review_deck,benches/review/supply_step.sp,$$corner,$(BLOCKS),supply_step_$$corner); \

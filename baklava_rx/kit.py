@@ -17,6 +17,8 @@ CROSSINGS = {
     "sf_cold_res_nom": ("sf", "nom", "typical", -40.0, 1.62),
     "fs_hot": ("fs", "low", "low", 105.0, 1.98),
     "fs_hot_vdd_low": ("fs", "low", "low", 105.0, 1.62),
+    "sf_cold_vdd_high": ("sf", "low", "low", -40.0, 1.98),
+    "fs_cold": ("fs", "high", "high", -40.0, 1.62),
 }
 
 

@@ -38,7 +38,7 @@ over process, supply and temperature.
 | iref | input | 10 uA reference current, sourced into the pin by the bench |
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
-| en | input | low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid |
+| en | input | low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid and with dark input |
 | det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |

@@ -15,7 +15,7 @@ resistor is a triode PMOS biased from a replica of the second stage.
 | iref | input | 10 uA reference current, sourced into the pin |
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
-| en | input | low holds the logic in reset; a rising edge starts calibration |
+| en | input | low holds the logic in reset; a rising edge starts calibration, which must see dark input |
 | det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
@@ -33,7 +33,10 @@ resistor is a triode PMOS biased from a replica of the second stage.
 | en after power-up | at least 10 us after vdd and iref are valid |
 | input pulse | leading edge 20 to 45 ns before a rising clk edge, at least 50 ns long |
 
-The analog part is biased whenever vdd and iref are present. en only starts the logic.
+The analog part is biased whenever vdd and iref are present. en only starts the logic. The
+search nulls whatever current reaches the input, so the emitter must be held off from the rising
+edge of en until done. A pulse during calibration is trimmed away as offset, and the threshold then
+sits above the pulse until the next calibration.
 
 ## Operation
 
