@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff sizing review mismatch gds clean
+.PHONY: all build channel check test signoff sizing model review mismatch gds clean
 
 all: build channel
 
@@ -38,6 +38,12 @@ build/gds/tia.gds: layout/tia.tcl
 
 sizing:
 	$(PYTHON) -m baklava_rx.sizing tt
+
+# the model bench at every corner, tia extracted; residuals in build/signoff/baklava_rx.sim.model/spec/model/*/
+model: build gds
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		signoff sim signoff/baklava_rx.toml model --corner $$corner || exit 1; \
+	done
 
 # recorded runs outside the sign-off corners, kept in doc/design_review.rst
 REVIEW := build/review

@@ -278,7 +278,7 @@ foreach {cell net_top net_bottom y} [list $cc_cell cc out $cc_y $cf_cell pd fb $
     strip $net_bottom [expr {$y - $quarter}] [expr {$x2 + 1.2}]
 }
 
-# trunks and port labels
+# trunks, port labels and probe labels
 foreach net $trunk_nets {
     set reach [lsort -real $trunk_reach($net)]
     set x [trunk_x $net]
@@ -290,6 +290,11 @@ foreach net $trunk_nets {
             [grid [expr {$x + 0.25}]]um [grid $y2]um
         label $net c metal3
         port make
+    } elseif {$net in {n1 cc rg rs}} {
+        # labels without ports, so that the model's benches can reach these nets in the extracted cell
+        box values [grid [expr {$x - 0.25}]]um [grid [expr {$y2 - 0.5}]]um \
+            [grid [expr {$x + 0.25}]]um [grid $y2]um
+        label $net c metal3
     }
 }
 
