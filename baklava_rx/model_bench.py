@@ -12,6 +12,7 @@ from . import model
 ROOT = Path(__file__).resolve().parent.parent
 SEEDS = (11, 12)
 COPIES = 4
+COPIES_COMPARATOR = 6
 STATE_TIME = 50e-9
 DRAWS = 500
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
@@ -125,6 +126,8 @@ NETWORK_NODES = {"pd": "pd", "out": "xdut.out"}
 
 def amplifier_deck():
     control = apply_holds(AMPLIFIER_NODES) + [
+        "let zero_tap = v(xdut.zero)",
+        "echo \"vzero = $&zero_tap\"",
         "echo \"vpd = $&dc_pd\"",
         "echo \"vn1 = $&dc_n1\"",
         "echo \"vout = $&dc_out\"",
@@ -195,9 +198,6 @@ def noise_deck():
         "noise v(xdut.outp, xdut.outn) ipd dec 20 1k 1g 1",
         "let output_noise = onoise_total",
         "echo \"decision_output_noise = $&output_noise\"",
-        "setplot previous",
-        "let decision_gain = onoise_spectrum[0] / inoise_spectrum[0]",
-        "echo \"decision_gain = $&decision_gain\"",
     ]
     return body, control
 
@@ -232,16 +232,14 @@ def blocks_deck(copies=COPIES):
             f"vmeter_{k} dac_{k} held_{k} dc 0",
             f"efollow_{k} held_{k} 0 zero_{k} 0 1",
             f"xtia_{k} pd_{k} zero_{k} out_{k} out_{k} ib_tia_{k} vdd 0 tia",
-            f"xpre_{k} zero_{k} zero_{k} outp_{k} outn_{k} ib_pre_{k} vdd 0 preamp",
+            f"rload_pre_{k} ib_pre_{k} 0 50k",
         ]
     control = [f"tran 1n {len(DAC_STATES) * STATE_TIME:.4e}"]
     for k in range(copies):
         control += [
             f"let amplifier_offset = v(out_{k})[0] - v(zero_{k})[0]",
             f"let tap_step = v(threshold_{k})[0] - v(zero_{k})[0]",
-            f"let preamp_offset = v(outp_{k})[0] - v(outn_{k})[0]",
             f"echo \"amplifier_offset_{k} = $&amplifier_offset\"",
-            f"echo \"preamp_offset_{k} = $&preamp_offset\"",
             f"echo \"tap_step_{k} = $&tap_step\"",
         ]
     for index, state in enumerate(DAC_STATES):
@@ -258,6 +256,65 @@ def dac_currents(figures, copies):
     source = current[0]
     steered = source - current[1:]
     return source, steered[:model.TRIM_BITS], steered[model.TRIM_BITS]
+
+
+SEARCH_STEPS = 8
+SEARCH_SPAN = 12.8e-3
+
+
+def comparator_deck(zero, copies=COPIES_COMPARATOR):
+    """Copies of preamp and latch, each with its own bias, whose trips a search finds one strobe at a time.
+
+    Each step is a transient from the operating point with one rising clk edge, and
+    each copy's input then moves by half the last step towards its trip.
+    """
+    lines = [
+        "vsupply vdd 0 {vdd}",
+        "",
+        "* zero tap level from the amplifier's operating point",
+        f"vzero zero_source 0 dc {zero:.6f}",
+        "rzero zero_source zero 1k",
+        "czero zero 0 20p",
+        "",
+        "* one strobe",
+        "vclk clk_source 0 pulse(0 {vdd} 19.5n 1n 1n 100n 200n)",
+        "rclk clk_source clk 50",
+    ]
+    for k in range(copies):
+        lines += [
+            "",
+            f"* copy {k}",
+            f"iref_{k} vdd iref_{k} 10u",
+            f"rref_{k} vdd iref_{k} 100meg",
+            f"xbias_{k} iref_{k} ib_tia_{k} ib_dac_{k} ib_pre_{k} ib_ref_{k} vdd 0 bias",
+            f"rload_tia_{k} ib_tia_{k} 0 50k",
+            f"rload_dac_{k} ib_dac_{k} 0 50k",
+            f"rload_ref_{k} vdd ib_ref_{k} 50k",
+            f"vin_{k} inp_{k} zero dc 0",
+            f"xpre_{k} inp_{k} zero outp_{k} outn_{k} ib_pre_{k} vdd 0 preamp",
+            f"xlatch_{k} outp_{k} outn_{k} clk dec_{k} vdd 0 latch",
+        ]
+    control = [f"set step = {SEARCH_SPAN / 2:.6e}"]
+    control += [f"set level_{k} = 0" for k in range(copies)]
+    control += [f"repeat {SEARCH_STEPS}"]
+    control += [f"alter vin_{k} dc = $level_{k}" for k in range(copies)]
+    control += ["tran 0.2n 60n", "let half_supply = v(vdd)[0] / 2", "let change = $step"]
+    for k in range(copies):
+        control += [
+            f"let decision = v(dec_{k})",
+            "let last = decision[length(decision) - 1]",
+            f"let level = $level_{k}",
+            "if last > half_supply",
+            "let level = level - change",
+            "else",
+            "let level = level + change",
+            "end",
+            f"set level_{k} = \"$&level\"",
+        ]
+    control += ["let change = change / 2", "set step = \"$&change\"", "end"]
+    for k in range(copies):
+        control += [f"echo \"comparator_trip_{k} = $level_{k}\""]
+    return "\n".join(lines) + "\n", control
 
 
 # running
@@ -429,27 +486,33 @@ def main():
         return run(work, name, deck_text(f"model {name} at {corner}", deck_header, netlist, body, control), expected)
 
     # nominal blocks
-    simulate("amplifier", amplifier_deck(), ("vpd", "vn1", "vout"))
+    operating = simulate("amplifier", amplifier_deck(), ("vpd", "vn1", "vout", "vzero"))
     network_figures = simulate("network", network_deck(), ("preamp_gain",))
     replica = simulate("replica", replica_deck(), ["gate_drive", "replica_error"]
                        + [f"mz_{kind}_{index}" for kind in ("conductance", "drive") for index in range(3)])
     transistor = simulate("closed_loop", closed_loop_deck(),
                           ("transistor_transimpedance_dbohm", "transistor_bandwidth_hz", "dark_current"))
-    noise = simulate("noise", noise_deck(), ("decision_output_noise", "decision_gain"))
+    noise = simulate("noise", noise_deck(), ("decision_output_noise",))
 
     # mismatch copies
     samples = {}
     for seed in SEEDS:
         seeded = work / f"header_seed{seed}.spice"
         seeded.write_text(mismatch_header(text, seed))
-        names = [f"{kind}_{k}" for kind in ("amplifier_offset", "tap_step", "preamp_offset") for k in range(COPIES)]
+        names = [f"{kind}_{k}" for kind in ("amplifier_offset", "tap_step") for k in range(COPIES)]
         names += [f"dac_{state}_{k}" for state in DAC_STATES for k in range(COPIES)]
         figures = simulate(f"blocks_seed{seed}", blocks_deck(), names, seeded)
         source, bits, half = dac_currents(figures, COPIES)
         for key, values in (("source", source), ("half", half), *((f"bit{b}", bits[b]) for b in range(model.TRIM_BITS))):
             samples.setdefault(key, []).extend(values)
-        for kind in ("amplifier_offset", "tap_step", "preamp_offset"):
+        for kind in ("amplifier_offset", "tap_step"):
             samples.setdefault(kind, []).extend(figures[f"{kind}_{k}"] for k in range(COPIES))
+        names = [f"comparator_trip_{k}" for k in range(COPIES_COMPARATOR)]
+        figures = simulate(f"comparator_seed{seed}", comparator_deck(operating["vzero"]), names, seeded)
+        trips = [figures[name] for name in names]
+        if max(abs(value) for value in trips) >= SEARCH_SPAN * (1 - 0.5**SEARCH_STEPS):
+            raise BenchError(f"a comparator trip at seed {seed} lies at the end of the search span")
+        samples.setdefault("comparator_trip", []).extend(trips)
 
     samples = {key: np.asarray(values, float) for key, values in samples.items()}
 
@@ -472,9 +535,9 @@ def main():
         source=spread(samples["source"] / unit),
         step=spread(samples["tap_step"], 1 / network.rf),
         amplifier_offset=spread(samples["amplifier_offset"], 1 / network.rf),
-        comparator_offset=spread(samples["preamp_offset"], 1 / (gain * network.rf)),
+        comparator_offset=spread(samples["comparator_trip"], -1 / network.rf),
         dark=transistor["dark_current"],
-        decision_noise=noise["decision_output_noise"] / noise["decision_gain"],
+        decision_noise=noise["decision_output_noise"] / (gain * network.rf),
     )
     msb_step = (samples["bit5"] - sum(np.asarray(samples[f"bit{b}"]) for b in range(5))) / unit
     residuals, codes, share = model.calibration_record(channel, DRAWS, seed=1)
@@ -508,7 +571,8 @@ def main():
         "dac_unit_ua": channel.unit.mean * 1e6,
         "dac_unit_sigma_pct": 100 * channel.unit.sigma / channel.unit.mean,
         "dac_msb_step_sigma_ua": channel.unit.mean * float(np.std(msb_step, ddof=1)) * 1e6,
-        "offset_sigma_ua": math.hypot(channel.amplifier_offset.sigma, channel.comparator_offset.sigma) * 1e6,
+        "amplifier_offset_sigma_ua": channel.amplifier_offset.sigma * 1e6,
+        "comparator_offset_sigma_ua": channel.comparator_offset.sigma * 1e6,
         "decision_noise_na": channel.decision_noise * 1e9,
         "residual_worst_ua": float(np.max(np.abs(residuals))) * 1e6,
         "calibration_yield_pct": share,
