@@ -43,9 +43,6 @@ class Amplifier:
             if getattr(self, name) <= 0:
                 raise ParameterError(f"Amplifier.{name} must be positive, not {getattr(self, name)}")
 
-    def open_loop_gain(self):
-        return self.gm1 / self.g1 * self.gm6 / self.g2
-
     def gain_bandwidth_hz(self):
         return self.gm1 / (2 * math.pi * (self.cc + self.cgd6))
 
