@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff datasheet sizing review mismatch gds flow clean
+.PHONY: all build channel check test signoff datasheet sizing model review mismatch gds flow clean
 
 all: build channel
 
@@ -47,6 +47,12 @@ sizing:
 # rx_cal placed and routed, in build/flow
 flow:
 	flow/run.sh
+
+# the model bench at every corner, tia extracted; residuals in build/signoff/baklava_rx.sim.model/spec/model/*/
+model: build gds
+	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
+		signoff sim signoff/baklava_rx.toml model --corner $$corner || exit 1; \
+	done
 
 # recorded runs outside the sign-off corners, kept in doc/design_review.rst
 REVIEW := build/review
