@@ -2,7 +2,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel check test signoff sizing review mismatch gds clean
+.PHONY: all build channel logic check test signoff sizing review mismatch gds clean
 
 all: build channel
 
@@ -14,6 +14,9 @@ build/rx_cal_cosim.vvp: rtl/rx_cal.sv rtl/rx_cal_cosim.sv
 
 channel: build
 	signoff sim signoff/baklava_rx.toml channel --corner tt
+
+logic:
+	sh tb/logic.sh
 
 check: build test signoff
 
