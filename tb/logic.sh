@@ -1,7 +1,7 @@
 #!/bin/sh
-# Runs the self-checking bench and the reset test of rx_cal in Icarus. Each
-# figure is printed only when its bench compiled, ran to its end and printed it
-# exactly once, and any other outcome exits non-zero.
+# A figure is printed only by a bench that compiled, ran to its $finish and
+# printed it once. Any other outcome exits non-zero, so that no number stands
+# for a bench that did not run.
 
 cd "$(dirname "$0")/.." || exit 1
 out=${SIGNOFF_DIR:-build/logic}

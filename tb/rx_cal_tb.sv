@@ -27,6 +27,7 @@ module rx_cal_tb;
     int light_na  = 0;
     int bit_error_na [6] = '{0, 0, 0, 0, 0, 0};
 
+    // offsets at and beyond both ends of the dac range
     int range_ends [12] = '{-6401, -6200, -6199, -6600, -10000, -50000,
                             6200, 6201, 6400, 6401, 10000, 50000};
     logic ideal_dac = 1'b1;
