@@ -49,8 +49,8 @@ def read_waveforms(path):
 
     data = np.array(rows)
     time, current, decision = data.T
-    if np.any(np.diff(time) <= 0):
-        raise WaveformError(f"{path}: time does not increase")
+    if np.any(np.diff(time) < 0):
+        raise WaveformError(f"{path}: time runs backwards")
     return time, current, decision
 
 

@@ -97,10 +97,10 @@ def calibration_yield(run, out, limit_ua=0.25):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
     bins = np.linspace(-0.4, 0.4, 41)
     for corner in CORNERS:
-        path = run / "model" / corner / "residuals.dat"
+        path = run / "model" / corner / "calibration_residuals.csv"
         if not path.is_file():
             raise PlotError(f"{path}: missing, run signoff run first")
-        residuals = np.loadtxt(path, ndmin=1)
+        residuals = np.loadtxt(path, delimiter=",", skiprows=1, usecols=2, ndmin=1)
         axes.hist(residuals, bins=bins, histtype="step", label=f"{corner} ({residuals.size} draws)")
     for edge in (-limit_ua, limit_ua):
         axes.axvline(edge, color="black", linewidth=0.8, linestyle="--")

@@ -21,7 +21,7 @@ tran 0.5n 3.02u
 * The bench's post script reads the photodiode current and the decision.
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=12
 wrdata detection.dat @ipd[current] v(xdut.dec)
 wrdata calibration.dat v(en) v(trim_readout) v(done)
 

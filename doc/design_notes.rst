@@ -293,3 +293,45 @@ close to a clk_logic edge then released them at an arbitrary point of the clock 
 recovery violation could leave the state register in an illegal code. They now take their reset
 from the second stage of the enable synchroniser, which en low still clears at once, so the
 release always follows a clk_logic edge. The search starts on the same cycle as before.
+
+Square-law replica equation misses Rz
+-------------------------------------
+
+The model first took Rz from the replica's diode through the square law, Rz = (Wzr / Wz) / gm of
+the diode copies. At these short channels that gave 3.61 kohm against 4.62 kohm at tt and 3.16
+against 6.14 kohm at ss_cold (schematic). The model now evaluates Mz's triode conductance at the
+replica's gate drive, v(n1) - v(rg), with beta and threshold fitted from a kit device of Mz's size
+at the same corner, and lands within 2 to 3 % of the extracted Mz (signoff sim of model).
+
+Decision noise much wider than the noise row
+--------------------------------------------
+
+The comparator samples the preamp output over its whole noise bandwidth, not the 20 MHz of the
+noise row. Integrated from 1 kHz to 1 GHz at v(outp, outn) and referred to the input, it is 54 to
+71 nA rms per strobe over the corners (signoff sim of model, estimate from .noise), three to four
+times the noise row. The yield record draws it at every decision, and it sets the widest
+residuals (0.39 uA in one of 500 draws at ff_hot).
+
+Model DAC draws without a common reference
+------------------------------------------
+
+The first yield record drew the fixed source and every bit of the trim DAC independently, which
+lost the common reference that they share in the circuit and showed an MSB step error of 0.22 uA
+sigma (yield 96.2 % at tt). Each draw now takes one common unit current and draws the bit, half
+cell and source weights around it in units, from the fixed-seed mismatch decks of the DAC (MSB
+step sigma 0.004 to 0.016 uA over the corners).
+
+Comparator trip from a continuous ramp
+--------------------------------------
+
+The model's first comparator deck ramped the input through the trip point with strobes every
+40 ns, and its decisions came out erratic from one strobe to the next. The cause was not found.
+The deck now finds the trip by an eight-step strobed search, one strobe a step, which repeats.
+
+Enable held high from power-up
+------------------------------
+
+The logic testbench showed that rx_cal's registers are never reset if en is high when the supply
+comes up, because only en low clears the synchroniser. In Icarus they stay unknown, and in silicon
+done could come up set with an arbitrary code. The pin table requires en to be low at power-up,
+so the logic is unchanged.

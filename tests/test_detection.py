@@ -46,3 +46,8 @@ def test_garbled_file_fails(capsys):
 def test_wrong_columns_fail():
     with pytest.raises(detection.WaveformError, match="header"):
         detection.read_waveforms(CASES / "two_columns.dat")
+
+
+def test_time_running_backwards_fails():
+    with pytest.raises(detection.WaveformError, match="time runs backwards"):
+        delays("time_backwards.dat")

@@ -38,7 +38,7 @@ over process, supply and temperature.
 | iref | input | 10 uA reference current, sourced into the pin by the bench |
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
-| en | input | low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid and with dark input |
+| en | input | low at power-up, and low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid and with dark input |
 | det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
@@ -76,6 +76,12 @@ ff_hot), and noise over the three process corners at 105 C. The datasheet,
 | rtl/rx_cal.sv | calibration state machine |
 | rtl/rx_cal_cosim.sv | one-vector wrapper of rx_cal for ngspice d_cosim with Icarus |
 | baklava_rx/sizing.py | square-law first sizing of the op-amp, fitted to ngspice sweeps of kit devices |
+| baklava_rx/model.py | model of the channel: closed-loop transimpedance, trim DAC, comparator and the six-bit search |
+| baklava_rx/model_bench.py | command bench of the model: block decks at the corner, the closed loop on transistors, the 500-draw yield record |
+| baklava_rx/detection.py | detection delay from the channel bench's waveforms, the bench's post script |
+| baklava_rx/datasheet.py, baklava_rx/plots.py | results table and curves of the datasheet, from the run folders of signoff run |
+| tb/rx_cal_tb.sv, tb/rx_cal_reset_tb.sv, tb/logic.sh | self-checking bench and reset test of rx_cal in Icarus |
+| flow/ | OpenROAD flow of rx_cal on sky130hd (config.mk, constraints, timing at the slow and fast Liberty corners) |
 
 The design review is in [doc/design_review.rst](doc/design_review.rst) and the design failures
 met on the way are in [doc/design_notes.rst](doc/design_notes.rst).
@@ -85,20 +91,27 @@ met on the way are in [doc/design_notes.rst](doc/design_notes.rst).
 ```
 make          # builds the logic for co-simulation and runs the whole channel at tt
 make gds      # draws the tia cell with Magic into build/gds/tia.gds
+make model    # the model bench at the five corners
+make logic    # rx_cal's self-checking bench and reset test in Icarus
+make flow     # rx_cal placed and routed by the stock OpenROAD flow, and timed
 make check    # Python tests and signoff run on every configuration in signoff/
 ```
 
 signoff/baklava_rx.toml holds the whole channel with the tia extracted from its layout, and
 signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance). Planted faults
-(tests/faults/) are patches that signoff applies to a copy of the project: Rf drawn with five units,
-the gate of Mz on the wrong node of its replica stack, and a via left out of the layout.
+(tests/faults/) are patches that signoff applies to a copy of the project: Rf drawn with five units
+(caught by transimpedance), the gate of Mz on the wrong node of its replica stack (caught by
+phase_margin and, in a second entry, by model_bandwidth), a via left out of the layout (lvs), and
+a search that drops its last decision (logic_bench). `make datasheet` writes the results table
+and the curves of the datasheet from the run folders that `make check` leaves.
 
 `make sizing` prints the square-law fits and the predicted against the simulated operating point
 of every TIA device. `make review` repeats the recorded runs of the design review outside the
 sign-off corners, and `make mismatch` the phase margin of the extracted loop over fixed-seed
 mismatch draws at ss_cold, sf cold and ff_hot.
 
-The project needs ngspice (with d_cosim and the Icarus interface), Icarus Verilog, Magic, the SKY130 PDK
+The project needs ngspice (with d_cosim and the Icarus interface), Icarus Verilog, Magic, Yosys,
+OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK
 under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the project's
 sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
 signed off. CI runs `.ci/run`, which installs what it uses and runs `make check`.

@@ -15,7 +15,7 @@ resistor is a triode PMOS biased from a replica of the second stage.
 | iref | input | 10 uA reference current, sourced into the pin |
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
-| en | input | low holds the logic in reset; a rising edge starts calibration, which must see dark input |
+| en | input | low at power-up and whenever the logic is to be held in reset; a rising edge starts calibration, which must see dark input |
 | det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
@@ -77,6 +77,52 @@ The noise row is an estimate from .noise at the preamp's differential output wit
 tap selected, with the shot noise of the dark and threshold currents. ngspice has no periodic
 noise analysis, so tia_noise also prints the comparator's sampled noise as an estimate from its
 devices and the root sum of both; neither is a row.
+
+## Model
+
+The model in baklava_rx/model.py solves the nodal equations of the amplifier at pd, n1, cc and
+out, with Rf parallel Cf from out to pd, the input capacitance on pd, Cc in series with Mz, the
+mirror pole in the first stage's transconductance and the second stage's gm6 and load. Rz is not
+read from Mz itself. The model evaluates the triode law of Mz at the gate drive that the replica
+stack sets, v(n1) - v(rg), with beta and threshold fitted from a kit device of Mz's size. An Mz
+that does not follow its replica therefore shows as a bandwidth error. The trim DAC is modelled
+bit by bit about a common unit current, and the search as rx_cal runs it.
+
+The model bench (model) simulates the blocks at each corner with the tia extracted: node
+admittances of the amplifier at its operating point, the feedback network and input node, the
+replica stack, the preamp gain, and the closed loop on transistors, whose bandwidth the model's
+is compared with. Two fixed seeds of mismatch copies of every block give the spreads of the DAC
+units, the amplifier and comparator offsets and the threshold step, and .noise of the preamp
+output gives the decision noise per strobe. The yield record draws 500 calibrations with these
+spreads, each with noise at every decision, and counts those whose residual threshold error is
+within 0.25 uA.
+
+## Calibration logic
+
+rx_cal is checked by a self-checking testbench in Icarus around a behavioural model of the analog
+path (an input-referred offset, the trim DAC's weights with and without fixed bit errors, and the
+comparator on the zero and threshold taps). The expected code is found by trying all 64 codes.
+
+| Case | Content |
+|---|---|
+| sweep | offsets from -7.0 to +7.0 uA in 37 nA steps and every trip point within 1 nA, ideal DAC and DAC with bit errors |
+| ends of the range | offsets of 6.2 to 50 uA either way, ending at code 0 or 63 |
+| en dropped | en taken low at each logic edge from 1 to 14, then a new calibration with another offset |
+| short en pulse | en low for 20 ns between two logic edges |
+| detection | 16 strobes of a pseudo-random 0 or 2 uA input after done; det follows each decision and trim holds |
+
+Every cycle is checked: trim holds 32 through the synchroniser and settle cycles, each decided bit
+matches the expected code, half and sel rise on the 11th logic edge after en and done on the 12th.
+The reset test starts from unknown registers, holds en low with the clock running, drops en at
+each of the first 16 logic edges, and counts any output bit that is unknown or floating.
+
+The flow in flow/ takes rx_cal through the stock OpenROAD flow on sky130hd at the slow
+(ss_n40C_1v60) and fast (ff_n40C_1v95) Liberty corners, with a 5 % derate, on a 60 by 60 um die.
+The constraints state the product's timing. dec is valid 7.5 ns after the strobe and is
+captured on clk_logic 9.9 ns or more after it, so its input delay is 97.6 ns at most against the
+previous clk_logic edge. en is asynchronous and passes the synchroniser, and every output must
+settle within 4 ns of clk_logic. The routed block is timed with its extracted parasitics, one
+Liberty corner at a time.
 
 ## Curves
 
