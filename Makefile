@@ -90,6 +90,11 @@ review: build
 	@$(call tia_variant,mz_long_replica,/^xmzr_/s/ l=0.35 / l=0.5 /,^xmzr_3 rg rg rs rs .* l=0.5 )
 	@$(call tia_variant,mz_narrow_replica,/^xmzr_/s/w=2 l=0.35/w=1 l=0.35/; /^xmz /s/w=7.8 l=0.35/w=3.9 l=0.35/,^xmz .*w=3.9 )
 	@$(call tia_variant,mz_clamp,/^xmz /s/w=7.8 l=0.35/w=3.2 l=0.35/; s/^xcc /xrz n1 cc vss sky130_fd_pr__res_high_po_0p35 l=7.51\nxcc /,^xrz n1 cc vss)
+	@$(call tia_variant,shorted_m6_1p5,s/^xmz .*/vmz n1 cc 0/; /^xm6_/s/w=7 l=0.5/w=10.5 l=0.5/; /^xm7_/s/w=5 l=1/w=7.5 l=1/,^xm7_19 .*w=7.5 l=1 )
+	@$(call tia_variant,shorted_m6_2x,s/^xmz .*/vmz n1 cc 0/; /^xm6_/s/w=7 l=0.5/w=14 l=0.5/; /^xm7_/s/w=5 l=1/w=10 l=1/,^xm7_19 .*w=10 l=1 )
+	@$(call tia_variant,shorted_cc_1p5,s/^xmz .*/vmz n1 cc 0/; s/^xcc cc out \(.*\) w=17 l=17/xcc cc out \1 w=20.8 l=20.8/,^xcc .*w=20.8 l=20.8)
+	@$(call tia_variant,mzr_wide,/^xmzr_/s/w=2 l=0.35/w=4 l=0.35/; /^xmz /s/w=7.8 /w=11 /,^xmz .*w=11 )
+	@$(call tia_variant,m6r_wide,/^xm6r_/s/w=7 l=0.5/w=10.5 l=0.5/; /^xmz /s/w=7.8 /w=5.5 /,^xm6r_3 .*w=10.5 )
 	@for corner in tt ss_cold ss_hot ff_cold ff_hot; do \
 		$(call review_deck,benches/review/tia_op.sp,$$corner,$(BLOCKS),tia_op_$$corner); \
 		$(call review_deck,benches/tia_loop.sp,$$corner,$(BLOCKS),mz_drawn_$$corner); \
@@ -98,6 +103,15 @@ review: build
 		done; \
 		for variant in mz_long mz_long_replica mz_narrow_replica; do \
 			$(call review_deck,benches/review/tia_op.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
+		done; \
+		for variant in shorted_m6_1p5 shorted_m6_2x shorted_cc_1p5; do \
+			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_$$corner); \
+		done; \
+	done
+	@for corner in sf_cold tt ss_cold ss_hot ff_cold ff_hot; do \
+		for variant in mzr_wide m6r_wide; do \
+			$(call review_deck,benches/review/tia_op.sp,$$corner,$(call with_tia,$$variant),$${variant}_op_$$corner); \
+			$(call review_deck,benches/tia_loop.sp,$$corner,$(call with_tia,$$variant),$${variant}_loop_$$corner); \
 		done; \
 	done
 	@for corner in sf_cold sf_cold_res_nom fs_hot fs_hot_vdd_low; do \

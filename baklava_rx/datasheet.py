@@ -23,6 +23,10 @@ SOURCES = {
 }
 
 
+# command benches that no analog corner bears on
+ONE_RUN = {"logic", "flow"}
+
+
 class DatasheetError(Exception):
     pass
 
@@ -98,9 +102,11 @@ def typical_text(measured):
 def table(configurations, root=Path(".")):
     lines = []
     for name, run in configurations:
+        if lines:
+            lines.append("")
         lines += [
-            "" if not lines else "\n",
-            f"From `{run}`:\n",
+            f"From `{run}`:",
+            "",
             "| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |",
             "|---|---|---|---|---|---|",
         ]
@@ -111,7 +117,9 @@ def table(configurations, root=Path(".")):
             source = SOURCES.get((name, bench), SOURCES[(name, None)])
             measured = values.get(row["name"])
             about = row.get("about", row["name"].replace("_", " "))
-            if measured:
+            if measured and bench in ONE_RUN:
+                typical, worst = "", f"{number(measured[0][1])} (one run)"
+            elif measured:
                 typical, worst = typical_text(measured), worst_text(row, measured)
             else:
                 typical, worst = "", "not measured"
@@ -119,7 +127,7 @@ def table(configurations, root=Path(".")):
                 f"| {row['name']}: {about} | {limit_text(row)} | {typical} | {worst} | {row.get('unit', '')} "
                 f"| {source} |"
             )
-    return "\n".join(line for line in lines if line) + "\n"
+    return "\n".join(lines) + "\n"
 
 
 def replace_between_markers(path, text):

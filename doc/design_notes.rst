@@ -335,3 +335,11 @@ The logic testbench showed that rx_cal's registers are never reset if en is high
 comes up, because only en low clears the synchroniser. In Icarus they stay unknown, and in silicon
 done could come up set with an arbitrary code. The pin table requires en to be low at power-up,
 so the logic is unchanged.
+
+Unknown test on a concatenation in Icarus
+-----------------------------------------
+
+In Icarus 13.0, ``$isunknown({trim, half, sel})`` returned 1 with every bit known, while the same
+test on a plain vector or on a concatenation of two one-bit signals worked. The logic testbench
+would have counted false failures. Both testbenches test the outputs with a reduction XOR or bit
+by bit instead.

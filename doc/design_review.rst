@@ -402,6 +402,21 @@ and slow NMOS, -40 C, 1.62 V, high). ``make mismatch`` runs the extracted loop o
      - tt, ss_cold, ss_hot, ff_cold, ff_hot
      - Rz gm6 8.7 to 19.4 (10.3 at tt), 4.8 to 9.0 (5.6 at tt) and 10.3 to 19.4 (12.1 at tt), not
        within 15 %; the replica sink is 0.027, 0.027 and 0.017 V inside triode at ss_cold
+   * - shorted_m6_1p5, shorted_m6_2x and shorted_cc_1p5 (tia_loop with Mz shorted and the second
+       stage, M6 and M7, at 1.5 and 2 times its width and current, or with Cc at 1.5 times its
+       area)
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - phase margin 41.1, 48.8, 43.9, 38.1 and 34.0 deg; 42.1, 49.7, 45.0, 39.0 and 35.0 deg; 37.2,
+       44.2, 40.0, 34.5 and 31.5 deg. Not met at any attempt: twice the second-stage current
+       (about 0.77 mA of supply, estimated) gains 3 deg at ff_hot, because the right-half-plane
+       zero gm6 / Cc and the feedback zero set the margin with the zero lost, not p2 alone.
+   * - mzr_wide and m6r_wide (tia_op and tia_loop with the replica diodes of Mz at w=4 and Mz at
+       w=11, or with the replica of M6 at 1.5 times its width and Mz at w=5.5)
+     - sf_cold, tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - phase margin 30.4, 77.7, 45.9, 80.8, 73.0 and 56.7 deg; 10.1, 95.7, 19.1, 98.4, 91.3 and
+       71.1 deg. Both lift the replica sink out of triode at sf_cold (0.023 and 0.001 V above
+       Vdsat) but leave Mz 39 and 66 mV of overdrive there, so Rz gm6 reaches 25 and 39 and the
+       margin falls further. Not met at sf_cold, and ss_cold falls below 50 deg.
    * - make mismatch (tia_loop, tia extracted)
      - ss_cold (80 seeds), sf_cold (40), ff_hot (30)
      - least phase margin 56.3, 28.3 and 52.4 deg; below 50 deg 0, 25 and 0 draws, not met at

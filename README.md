@@ -57,7 +57,46 @@ ff_hot), and noise over the three process corners at 105 C. The datasheet,
 [doc/datasheet.md](doc/datasheet.md), has the same table with the operating conditions and curves.
 
 <!-- results table, written by python3 -m baklava_rx.datasheet from the values of signoff run; not edited by hand -->
+From `signoff run signoff/baklava_rx.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| transimpedance: transimpedance at DC, photodiode node to amplifier output | 78 to 82 dBohm | 80.1 | 81.4 (ss_hot) | dBohm | tia extracted, other blocks schematic |
+| bandwidth: -3 dB bandwidth with the 1.5 pF photodiode and the comparator load | at least 20 MHz | 32.9 | 25.3 (ss_hot) | MHz | tia extracted, other blocks schematic |
+| bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 32.9 | 32.9 (tt) | MHz | tia extracted, other blocks schematic |
+| phase_margin: phase margin of the transimpedance loop | at least 50 deg | 70.5 | 53.7 (ff_hot) | deg | tia extracted, other blocks schematic |
+| noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.3 | 17.7 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
+| residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.08 | 0.1 (ss_cold) | uA | tia extracted, other blocks schematic |
+| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.1 (tt sample 2) | uA | tia extracted, other blocks schematic |
+| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0303 | -0.275 (ff_hot) to 0.0525 (ss_cold) | uA | tia extracted, other blocks schematic |
+| offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.255 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
+| calibration_time: from enable rising to the done flag, whole channel with the logic co-simulated | at most 1.5 us | 1.16 | 1.17 (ss_cold) | us | tia extracted, other blocks schematic |
+| supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.566 | 0.566 (tt) | mA | tia extracted, other blocks schematic |
+| function_typical: 1 when the channel calibrates, detects a 2 uA 50 ns pulse and makes no decision on dark input | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
+| function: function_typical at every corner | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
+| detection_delay: from the input pulse edge to the comparator decision, printed only | printed only | 45.5 | 45.3 (ff_cold) to 45.9 (ss_hot) | ns | tia extracted, other blocks schematic |
+| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 1.35 | 2.46 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
+| calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 99.4 | 99.4 (tt) | % | model, parameters from block simulations with the tia extracted |
+| logic_bench: logic bench | at most 0 |  | 0 (one run) |  | RTL in Icarus |
+| logic_reset: outputs that are unknown after reset in Icarus | at most 0 |  | 0 (one run) |  | RTL in Icarus |
+| flow_slack_slow: worst setup or hold slack at the slow Liberty corner after routing | at least 0 ns |  | 0.706 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
+| flow_slack_fast: worst setup or hold slack at the fast Liberty corner after routing | at least 0 ns |  | 0.211 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
+| flow_violations: detailed-routing violations in the routed logic | at most 0 |  | 0 (one run) |  | routed logic, OpenSTA at the Liberty corners |
+
+From `signoff run signoff/tia.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| transimpedance: transimpedance at DC of the drawn amplifier with its feedback network and nulling device, photodiode node to output, extracted | 78 to 82 dBohm | 80.1 | 81.4 (ss_hot) | dBohm | extracted layout of the tia alone |
 <!-- end of results table -->
+
+Every row of the specification is met at every corner, and `signoff run` ends in SIGNOFF PASS on
+both configurations. Three aims of the design are not met after three recorded attempts each, and
+stand in [signoff/pending](signoff/pending) with their best figures: the nulling resistance does
+not track 1/gm6 within 15 % (Rz gm6 from 7.2 to 16.1), the loop keeps only 31.9 to 46.4 deg with
+Mz shorted against the 45 deg aimed at (35.0 deg at best with twice the second-stage current),
+and at the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica runs out of headroom
+and the loop has 38.2 deg (schematic). The datasheet lists them under open items.
 
 ## Blocks
 
