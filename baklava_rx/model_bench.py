@@ -61,7 +61,7 @@ def mz_device():
 
 # decks
 
-STATIC = """\
+CHANNEL = """\
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 100meg
@@ -83,10 +83,6 @@ vsel sel_in 0 0
 
 xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
 """
-
-
-def channel():
-    return STATIC
 
 
 def holds(nodes):
@@ -132,7 +128,7 @@ def amplifier_deck():
         "echo \"vn1 = $&dc_n1\"",
         "echo \"vout = $&dc_out\"",
     ] + drive_each(AMPLIFIER_NODES, "amplifier")
-    return channel() + holds(AMPLIFIER_NODES), control
+    return CHANNEL + holds(AMPLIFIER_NODES), control
 
 
 def network_deck():
@@ -142,11 +138,11 @@ def network_deck():
         "let preamp_gain = mag(v(xdut.outp) - v(xdut.outn))",
         "echo \"preamp_gain = $&preamp_gain\"",
     ]
-    return channel() + holds(NETWORK_NODES), control
+    return CHANNEL + holds(NETWORK_NODES), control
 
 
 def replica_deck():
-    body = channel() + f"""
+    body = CHANNEL + f"""
 * mz equation device
 * A device of Mz's size sees the gate drive that the replica stack gives Mz,
 * v(n1) - v(rg), less an offset stepped around it, with its drain on its source.
@@ -176,7 +172,7 @@ xmzt mzd mzg mzs mzs sky130_fd_pr__pfet_01v8_lvt {mz_device()}
 
 
 def closed_loop_deck():
-    body = channel() + "\n* photocurrent\nipd pd 0 dc 0 ac 1\n"
+    body = CHANNEL + "\n* photocurrent\nipd pd 0 dc 0 ac 1\n"
     control = [
         "ac dec 50 10k 1g",
         "let z = vdb(xdut.out)",
@@ -193,13 +189,22 @@ def closed_loop_deck():
 
 
 def noise_deck():
-    body = channel() + "\n* photocurrent\nipd pd 0 dc 0 ac 1\n"
+    body = CHANNEL + "\n* photocurrent\nipd pd 0 dc 0 ac 1\n"
     control = [
         "noise v(xdut.outp, xdut.outn) ipd dec 20 1k 1g 1",
         "let output_noise = onoise_total",
         "echo \"decision_output_noise = $&output_noise\"",
     ]
     return body, control
+
+
+def bias_copy(k):
+    """A bias block of its own for copy k, fed from its own reference."""
+    return [
+        f"iref_{k} vdd iref_{k} 10u",
+        f"rref_{k} vdd iref_{k} 100meg",
+        f"xbias_{k} iref_{k} ib_tia_{k} ib_dac_{k} ib_pre_{k} ib_ref_{k} vdd 0 bias",
+    ]
 
 
 DAC_STATES = ["off"] + [f"bit{bit}" for bit in range(model.TRIM_BITS)] + ["half"]
@@ -224,9 +229,7 @@ def blocks_deck(copies=COPIES):
         lines += [
             "",
             f"* copy {k}",
-            f"iref_{k} vdd iref_{k} 10u",
-            f"rref_{k} vdd iref_{k} 100meg",
-            f"xbias_{k} iref_{k} ib_tia_{k} ib_dac_{k} ib_pre_{k} ib_ref_{k} vdd 0 bias",
+            *bias_copy(k),
             f"xref_{k} zero_{k} threshold_{k} ib_ref_{k} vdd 0 ref_string",
             f"xdac_{k} dac_{k} t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac_{k} vdd 0 trim_dac",
             f"vmeter_{k} dac_{k} held_{k} dc 0",
@@ -284,9 +287,7 @@ def comparator_deck(zero, copies=COPIES_COMPARATOR):
         lines += [
             "",
             f"* copy {k}",
-            f"iref_{k} vdd iref_{k} 10u",
-            f"rref_{k} vdd iref_{k} 100meg",
-            f"xbias_{k} iref_{k} ib_tia_{k} ib_dac_{k} ib_pre_{k} ib_ref_{k} vdd 0 bias",
+            *bias_copy(k),
             f"rload_tia_{k} ib_tia_{k} 0 50k",
             f"rload_dac_{k} ib_dac_{k} 0 50k",
             f"rload_ref_{k} vdd ib_ref_{k} 50k",
