@@ -46,7 +46,7 @@ over process, supply and temperature.
 A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. An
 edge closer to the strobe leaves the amplifier unsettled, and a later one leaves the pulse ended
 before the strobe. The logic registers each decision on clk_logic, 9.9 to 22 ns after the rising clk edge over
-the corners (14.4 ns at tt, schematic of the drivers block alone), and det follows one strobe later.
+the corners (14.4 ns at tt; make review, logic_clock, schematic), and det follows one strobe later.
 
 ## Results
 
@@ -92,11 +92,12 @@ From `signoff run signoff/tia.toml`:
 
 Every row of the specification is met at every corner, and `signoff run` ends in SIGNOFF PASS on
 both configurations. Three aims of the design are not met after three recorded attempts each, and
-stand in [signoff/pending](signoff/pending) with their best figures: the nulling resistance does
+stand in [signoff/pending](signoff/pending) with their best figures, all from the recorded runs of
+`make review` on the schematic with wire estimates: the nulling resistance does
 not track 1/gm6 within 15 % (Rz gm6 from 7.2 to 16.1), the loop keeps only 31.9 to 46.4 deg with
 Mz shorted against the 45 deg aimed at (35.0 deg at best with twice the second-stage current),
 and at the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica runs out of headroom
-and the loop has 38.2 deg (schematic). The datasheet lists them under open items.
+and the loop has 38.2 deg. The datasheet lists them under open items.
 
 ## Blocks
 

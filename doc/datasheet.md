@@ -41,9 +41,11 @@ sits above the pulse until the next calibration.
 ## Operation
 
 rx_cal runs on clk_logic, which the drivers block makes from clk with two RC sections (9.9 to 22 ns
-behind clk over the corners). The comparator decides on the rising clk edge, its decision is
-valid 7.5 ns later, and rx_cal registers it on the next clk_logic edge, so the DAC is updated
-within the strobe's cycle and the amplifier has at least 76 ns to settle.
+behind clk over the corners, and 8.9 to 22.9 ns at the skew corners; make review, logic_clock,
+schematic). The comparator decides on the rising clk edge, its decision is valid 7.5 ns later
+(0.4 to 1.0 ns in the same runs), and rx_cal registers it on the next clk_logic edge, so the DAC
+is updated within the strobe's cycle and the amplifier has at least 74 ns to settle after the
+logic's outputs, which the flow holds to 4 ns.
 
 | Step | Cycles | Action |
 |---|---|---|
@@ -60,7 +62,8 @@ LSB (0.1 uA). An offset beyond the DAC range of +-6.4 uA leaves trim at 0 or 63.
 
 A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. The
 detection delay, from the pulse's leading edge to the comparator decision that it causes, is
-therefore the pulse's lead on the strobe plus about 0.5 ns of comparator delay. The channel bench
+therefore the pulse's lead on the strobe plus about 0.5 ns of comparator delay (45.5 ns for the
+45 ns lead at tt; `signoff run signoff/baklava_rx.toml`, channel, tia extracted). The channel bench
 applies pulses leading by 20, 35 and 45 ns and prints the worst.
 
 ## Results
