@@ -2,9 +2,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: all build channel logic check test signoff datasheet sizing model review mismatch gds flow clean
+.PHONY: all build channel logic check test signoff datasheet sizing model review drift window latch_history decision_noise reference mismatch gds flow clean
 
-all: build channel
+all: build gds channel
 
 build: build/rx_cal_cosim.vvp
 
@@ -12,7 +12,7 @@ build/rx_cal_cosim.vvp: rtl/rx_cal.sv rtl/rx_cal_cosim.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ rtl/rx_cal_cosim.sv rtl/rx_cal.sv
 
-channel: build
+channel: build gds
 	signoff sim signoff/baklava_rx.toml channel --corner tt
 
 logic:
@@ -26,7 +26,9 @@ test:
 signoff: build gds
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
+		started=$$(date +%s); \
 		signoff run $$config || exit 1; \
+		echo "$$config: $$(( $$(date +%s) - started )) s"; \
 	done
 
 # results table and curves, from the run folders that make signoff leaves
@@ -78,11 +80,13 @@ review_deck = { head -n 1 $(1) > $(REVIEW)/$(4).sp && \
 tia_variant = sed '$(2)' $(REVIEW)/tia_estimated.spice > $(REVIEW)/tia_$(1).spice && \
 	$(call require,$(3),$(REVIEW)/tia_$(1).spice)
 
-review: build
+$(REVIEW)/tia_estimated.spice: circuits/tia.spice
 	@mkdir -p $(REVIEW)
 	@sed 's/^\.ends tia/cwn1 n1 vss 20f\ncwout out vss 40f\ncwtail tail vss 10f\n.ends tia/' \
-		circuits/tia.spice > $(REVIEW)/tia_estimated.spice
-	@$(call require,^cwout out vss 40f,$(REVIEW)/tia_estimated.spice)
+		circuits/tia.spice > $@
+	@$(call require,^cwout out vss 40f,$@)
+
+review: build $(REVIEW)/tia_estimated.spice
 	@$(call tia_variant,mz_drawn,,^xmz n1 rg cc n1)
 	@$(call tia_variant,mz_shorted,s/^xmz .*/vmz n1 cc 0/,^vmz n1 cc 0)
 	@$(call tia_variant,mz_poly,s/^xmz .*/xmz n1 cc vss sky130_fd_pr__res_high_po_0p69 l=8.68/,^xmz n1 cc vss)
@@ -144,6 +148,59 @@ review: build
 	done
 	@$(call review_deck,benches/offset.sp,tt,$(BLOCKS),offset_low_threshold,input_step_ua=0.4)
 	@$(call review_deck,benches/channel.sp,tt,$(BLOCKS),channel_pulse_on_edge,first_lead=0)
+
+# threshold at 105 C with the codes found at -40 C and 27 C, and after recalibration at 105 C
+drift: build $(REVIEW)/tia_estimated.spice
+	@for corner in tt_cold tt tt_hot; do \
+		$(call review_deck,benches/review/trip_calibration.sp,$$corner,$(BLOCKS),drift_calibration_$$corner); \
+	done
+	@for corner in tt_cold tt tt_hot; do \
+		code=$$(sed -n 's/^trim_code = \([0-9.]*\)$$/\1/p' $(REVIEW)/drift_calibration_$$corner.log); \
+		[ -n "$$code" ] || { echo "drift_calibration_$$corner: no trim code"; exit 1; }; \
+		code=$$(printf '%.0f' "$$code"); \
+		$(call review_deck,benches/review/held_code.sp,tt_hot,$(BLOCKS),drift_held_$${corner}_code,code=$$code); \
+	done
+
+# latch with and without the buffers on its regeneration nodes, with the step bound and with 5 ps steps
+latch_history: build $(REVIEW)/tia_estimated.spice
+	@mkdir -p $(REVIEW)
+	@sed -e '/^xbufset /d' -e '/^xbufreset /d' -e 's/^xset setb_buf /xset setb /' -e 's/^xreset resetb_buf /xreset resetb /' \
+		circuits/latch.spice > $(REVIEW)/latch_direct.spice
+	@$(call require,^xset setb decb,$(REVIEW)/latch_direct.spice)
+	@for amplitude in 0.1m 1m; do \
+		for latch in circuits/latch.spice $(REVIEW)/latch_direct.spice; do \
+			name=latch_history_$$(basename $$latch .spice)_$$amplitude; \
+			blocks="$$(echo $(BLOCKS) | sed "s#circuits/latch.spice#$$latch#")"; \
+			$(call review_deck,benches/review/latch_history.sp,tt,$$blocks,$$name,amplitude=$$amplitude); \
+			sed 's/^tran 0.05n 2.02u$$/tran 0.05n 2.02u 0 5p/' $(REVIEW)/$$name.sp > $(REVIEW)/$${name}_5ps.sp; \
+			$(call require,^tran 0.05n 2.02u 0 5p,$(REVIEW)/$${name}_5ps.sp); \
+			ngspice -b $(REVIEW)/$${name}_5ps.sp > $(REVIEW)/$${name}_5ps.log 2>&1 || { echo "$${name}_5ps: ngspice failed"; exit 1; }; \
+			echo "$${name}_5ps: $$(grep -hE '^[a-z0-9_]+ = ' $(REVIEW)/$${name}_5ps.log | tr '\n' ' ')"; \
+		done; \
+	done
+
+# decision noise per strobe, and what a band limit ahead of the latch does to it
+decision_noise: build $(REVIEW)/tia_estimated.spice
+	@for corner in tt ss_hot ff_hot; do \
+		for band_cap in 0 100f 300f; do \
+			$(call review_deck,benches/review/decision_noise.sp,$$corner,$(BLOCKS),decision_noise_$${band_cap}_$$corner,band_cap=$$band_cap); \
+			$(call review_deck,benches/review/logic_clock.sp,$$corner,$(BLOCKS),logic_clock_band_$${band_cap}_$$corner,band_cap=$$band_cap); \
+		done; \
+	done
+	@$(call review_deck,benches/review/window.sp,tt,$(BLOCKS),window_2u_band_300f_tt,amplitude=2u band_cap=300f)
+
+# detection window against the pulse's lead, for several amplitudes
+window: build $(REVIEW)/tia_estimated.spice
+	@for amplitude in 1.5u 2u 4u 10u; do \
+		for corner in tt ss_hot; do \
+			$(call review_deck,benches/review/window.sp,$$corner,$(BLOCKS),window_$${amplitude}_$$corner,amplitude=$$amplitude); \
+		done; \
+	done
+
+# every decision of channel and offset at tt and ff_hot against a run with a 5 ps maximum step, tia extracted
+reference: build gds
+	@signoff extract signoff/tia.toml tia > /dev/null
+	@benches/review/reference.sh build/reference tt ff_hot
 
 # phase margin of the extracted tia over the kit's mismatch, fixed seeds
 mismatch: build gds

@@ -19,6 +19,8 @@ CROSSINGS = {
     "fs_hot_vdd_low": ("fs", "low", "low", 105.0, 1.62),
     "sf_cold_vdd_high": ("sf", "low", "low", -40.0, 1.98),
     "fs_cold": ("fs", "high", "high", -40.0, 1.62),
+    "tt_cold": ("tt", "nom", "typical", -40.0, 1.8),
+    "tt_hot": ("tt", "nom", "typical", 105.0, 1.8),
 }
 
 

@@ -10,6 +10,7 @@ import numpy as np
 from . import model
 
 ROOT = Path(__file__).resolve().parent.parent
+STEP_GRID = ROOT / "benches" / "step_grid.inc"
 SEEDS = (11, 12)
 COPIES = 4
 COPIES_COMPARATOR = 6
@@ -282,6 +283,10 @@ def comparator_deck(zero, copies=COPIES_COMPARATOR):
         "* one strobe",
         "vclk clk_source 0 pulse(0 {vdd} 19.5n 1n 1n 100n 200n)",
         "rclk clk_source clk 50",
+        "",
+        "* the step grid's first window opens at this strobe",
+        ".param start_delay=-30n",
+        *STEP_GRID.read_text().splitlines(),
     ]
     for k in range(copies):
         lines += [

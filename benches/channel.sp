@@ -3,6 +3,7 @@ channel: whole receiver with the calibration logic co-simulated, dark strobes an
 .param start_delay=0 first_lead=35n
 .csparam first_lead={first_lead}
 .include "$ROOT/benches/whole_channel.inc"
+.include "$ROOT/benches/step_grid.inc"
 
 * pulses
 * The strobes are the rising clk edges at 50 ns + k x 100 ns. The pulses lead

@@ -5,6 +5,7 @@ offset: trip at mid-code from a triangle sweep with the clock held off, then the
 .csparam ramp={ramp}
 .csparam start_delay={start_delay}
 .include "$ROOT/benches/whole_channel.inc"
+.include "$ROOT/benches/step_grid.inc"
 
 * trip at mid-code
 * rx_cal holds code 32 on the zero tap until the clock starts. The sweep runs

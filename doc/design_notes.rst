@@ -343,3 +343,30 @@ In Icarus 13.0, ``$isunknown({trim, half, sel})`` returned 1 with every bit know
 test on a plain vector or on a concatenation of two one-bit signals worked. The logic testbench
 would have counted false failures. Both testbenches test the outputs with a reduction XOR or bit
 by bit instead.
+
+Decisions set by the time step
+------------------------------
+
+The channel and offset benches ran ``tran 0.5n`` with no maximum step, while the StrongARM
+regenerates about 0.2 ns after the clock edge. A trapezoidal step longer than about twice the
+regeneration time constant integrates the imbalance with the wrong sign, and a scratch run with a
+0.2 ns step gave decisions of 1 against -8 mV at the latch input, which a 20 ps step turned to 0
+(design review, J1). Every clocked deck now includes benches/step_grid.inc, a source of no effect
+whose corners are breakpoints 50 ps apart from the start of each rising clk edge to 2.5 ns after
+it, so the step stays at 20 ps or less while the latch regenerates. The channel bench went from
+72 s to 111 s of CPU at tt (signoff sim of channel, tia extracted). ``make reference`` runs the
+channel and offset benches once with the bound and once with a 5 ps maximum step throughout, and
+compares every decision. The model's first comparator deck, whose strobed decisions came out
+erratic from a continuous ramp (above), ran with a 0.2 ns step and may have met the same cause.
+It was not rerun.
+
+Latch buffers after the step bound
+----------------------------------
+
+The buf_1 cells between the StrongARM's regeneration nodes and the NAND SR latch were added when
+the comparator repeated its last decision at 1 mV (above), at a time when the step was not bound.
+The recorded run ``make latch_history`` (preamp and latch alone, schematic, tt) flips the preamp
+input between +0.1 and -0.1 mV before every strobe. With the buffers no decision of 19 repeats the
+last one, with the bound and with a 5 ps maximum step. Wired straight to the NANDs, all 19
+repeat with both steps, so the memory is the circuit's and not the time step's, and the buffers
+stay.

@@ -14,7 +14,7 @@ set_load 0.010 [get_ports {trim[*] half sel}]
 
 # outside the channel
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [get_ports en]
-set_load 0.020 [get_ports {done det}]
+set_load 0.020 [get_ports {done det trim_limit}]
 
 # dec is valid 7.5 ns after clk's rising edge and is taken on the clk_logic edge of the same strobe, 9.9 to
 # 22 ns after clk. Counted from the clk_logic edge one period earlier, it settles by period - 2.4 ns and

@@ -6,7 +6,8 @@ module rx_cal (
     output logic       half,
     output logic       sel,
     output logic       done,
-    output logic       det
+    output logic       det,
+    output logic       trim_limit
 );
 
     localparam int SETTLE_CYCLES = 3;
@@ -44,6 +45,7 @@ module rx_cal (
             sel   <= 1'b0;
             done  <= 1'b0;
             det   <= 1'b0;
+            trim_limit <= 1'b0;
         end else begin
             case (state)
 
@@ -74,9 +76,12 @@ module rx_cal (
                 end
 
                 // detection
+                // A search that ends at either end of the code range can't tell
+                // an offset past the range from one within an LSB of its end.
                 FINISHED: begin
                     done <= 1'b1;
                     det  <= dec;
+                    trim_limit <= (trim == 6'd0) || (trim == 6'd63);
                 end
 
                 default: state <= SETTLE;

@@ -4,7 +4,7 @@
 // of these vectors.
 module rx_cal_cosim (
     input  logic [2:0] inputs,
-    output logic [9:0] outputs
+    output logic [10:0] outputs
 );
 
     logic       dec;
@@ -15,9 +15,10 @@ module rx_cal_cosim (
     logic       sel;
     logic       done;
     logic       det;
+    logic       trim_limit;
 
     assign {dec, en, clk_logic} = inputs;
-    assign outputs = {det, done, sel, half, trim};
+    assign outputs = {trim_limit, det, done, sel, half, trim};
 
     rx_cal calibration (
         .clk_logic(clk_logic),
@@ -27,7 +28,8 @@ module rx_cal_cosim (
         .half(half),
         .sel(sel),
         .done(done),
-        .det(det)
+        .det(det),
+        .trim_limit(trim_limit)
     );
 
 endmodule

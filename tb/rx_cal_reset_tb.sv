@@ -15,6 +15,7 @@ module rx_cal_reset_tb;
     logic       sel;
     logic       done;
     logic       det;
+    logic       trim_limit;
 
     // a second copy whose en is low from time 0, so no en edge resets it
     logic       en_tied = 1'b0;
@@ -23,6 +24,7 @@ module rx_cal_reset_tb;
     logic       tied_sel;
     logic       tied_done;
     logic       tied_det;
+    logic       tied_trim_limit;
 
     int unknowns = 0;
     int checks   = 0;
@@ -36,7 +38,8 @@ module rx_cal_reset_tb;
         .half(half),
         .sel(sel),
         .done(done),
-        .det(det)
+        .det(det),
+        .trim_limit(trim_limit)
     );
 
     rx_cal tied (
@@ -47,7 +50,8 @@ module rx_cal_reset_tb;
         .half(tied_half),
         .sel(tied_sel),
         .done(tied_done),
-        .det(tied_det)
+        .det(tied_det),
+        .trim_limit(tied_trim_limit)
     );
 
     always #50 clk_logic = ~clk_logic;
@@ -59,28 +63,28 @@ module rx_cal_reset_tb;
     end
 
     // bit by bit, because Icarus 13 misreads $isunknown on a concatenation
-    function automatic int unknown_bits(input logic [9:0] outputs);
+    function automatic int unknown_bits(input logic [10:0] outputs);
         int count = 0;
-        for (int index = 0; index < 10; index++)
+        for (int index = 0; index < 11; index++)
             if (outputs[index] === 1'bx || outputs[index] === 1'bz)
                 count++;
         return count;
     endfunction
 
     task automatic check_outputs(input string context_name, input logic include_tied);
-        logic [9:0] outputs;
+        logic [10:0] outputs;
         int found;
 
-        outputs = {trim, half, sel, done, det};
+        outputs = {trim, half, sel, done, det, trim_limit};
         found = unknown_bits(outputs);
         if (include_tied)
-            found += unknown_bits({tied_trim, tied_half, tied_sel, tied_done, tied_det});
+            found += unknown_bits({tied_trim, tied_half, tied_sel, tied_done, tied_det, tied_trim_limit});
         checks++;
         if (found > 0) begin
             unknowns += found;
-            $display("unknown outputs at %0d ns, %s: trim %b half %b sel %b done %b det %b, tied copy trim %b half %b sel %b done %b det %b",
-                     $time, context_name, trim, half, sel, done, det,
-                     tied_trim, tied_half, tied_sel, tied_done, tied_det);
+            $display("unknown outputs at %0d ns, %s: trim %b half %b sel %b done %b det %b trim_limit %b, tied copy trim %b half %b sel %b done %b det %b trim_limit %b",
+                     $time, context_name, trim, half, sel, done, det, trim_limit,
+                     tied_trim, tied_half, tied_sel, tied_done, tied_det, tied_trim_limit);
         end
     endtask
 

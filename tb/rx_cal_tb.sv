@@ -19,6 +19,7 @@ module rx_cal_tb;
     logic       sel;
     logic       done;
     logic       det;
+    logic       trim_limit;
 
     // analog path, in nA
     // offset_na is the input-referred offset as a current drawn out of pd, which
@@ -45,7 +46,8 @@ module rx_cal_tb;
         .half(half),
         .sel(sel),
         .done(done),
-        .det(det)
+        .det(det),
+        .trim_limit(trim_limit)
     );
 
     // clocks
@@ -106,9 +108,10 @@ module rx_cal_tb;
     endtask
 
     task automatic check_reset(input string context_name);
-        if (trim !== 6'(RESET_CODE) || half !== 1'b0 || sel !== 1'b0 || done !== 1'b0 || det !== 1'b0)
-            report_mismatch($sformatf("%s: trim %b half %b sel %b done %b det %b, not the reset state",
-                           context_name, trim, half, sel, done, det));
+        if (trim !== 6'(RESET_CODE) || half !== 1'b0 || sel !== 1'b0 || done !== 1'b0 || det !== 1'b0
+            || trim_limit !== 1'b0)
+            report_mismatch($sformatf("%s: trim %b half %b sel %b done %b det %b trim_limit %b, not the reset state",
+                           context_name, trim, half, sel, done, det, trim_limit));
     endtask
 
     // en changes half a cycle away from both clock edges
@@ -149,6 +152,8 @@ module rx_cal_tb;
             report_mismatch($sformatf("edge %0d: done %b", edge_number, done));
         if (edge_number < DONE_EDGE && det !== 1'b0)
             report_mismatch($sformatf("edge %0d: det %b before done", edge_number, det));
+        if (trim_limit !== (edge_number >= DONE_EDGE && (expected == 6'd0 || expected == 6'd63)))
+            report_mismatch($sformatf("edge %0d: trim_limit %b with code %b", edge_number, trim_limit, expected));
     endtask
 
     // en rises, the search runs to done or until edge stop_edge
@@ -184,9 +189,10 @@ module rx_cal_tb;
             previous = dec;
             if (det !== dec)
                 report_mismatch($sformatf("strobe %0d after done: det %b, dec %b", strobe, det, dec));
-            if (trim !== code || half !== 1'b1 || sel !== 1'b1 || done !== 1'b1)
-                report_mismatch($sformatf("strobe %0d after done: trim %b half %b sel %b done %b moved",
-                               strobe, trim, half, sel, done));
+            if (trim !== code || half !== 1'b1 || sel !== 1'b1 || done !== 1'b1
+                || trim_limit !== (code == 6'd0 || code == 6'd63))
+                report_mismatch($sformatf("strobe %0d after done: trim %b half %b sel %b done %b trim_limit %b moved",
+                               strobe, trim, half, sel, done, trim_limit));
         end
         if (in_range(offset_na) && toggles < DETECT_EDGES / 4)
             report_mismatch($sformatf("dec toggled only %0d times under the light pattern", toggles));

@@ -10,6 +10,8 @@ rref vdd iref 100meg
 * 50 ns before each strobe, between 0.4 uA drawn out of pd and 0.4 uA into it.
 vclk clk_source 0 pulse(0 {vdd} 49.5n 1n 1n 49n 100n)
 rclk clk_source clk 50
+.param start_delay=0 band_cap=0
+.include "$ROOT/benches/step_grid.inc"
 ipd pd 0 pulse(-0.4u 0.4u 0 1n 1n 99n 200n)
 
 * photodiode
@@ -27,6 +29,9 @@ vhalf half_in 0 0
 vsel sel_in 0 0
 
 xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
+
+* band limit ahead of the latch, none unless a run sets it
+cband xdut.outp xdut.outn {band_cap}
 cbridge clk_logic 0 10f
 
 .control

@@ -1,6 +1,7 @@
 trip_calibration: calibration with a dark offset placed just below the trip of one trim code
 .param start_delay=0 inject=0
 .include "$ROOT/benches/whole_channel.inc"
+.include "$ROOT/benches/step_grid.inc"
 
 * placed offset
 iinject pd 0 dc {inject}

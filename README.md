@@ -27,7 +27,7 @@ over process, supply and temperature.
         trim_dac <-- trim, half     |       |        clk_logic -->| clk delayed    |
               ^         ref_string -+- threshold                  +----------------+
               |                                                            |
-              +--------------------------------------- trim[5:0], half, sel, done, det
+              +--------------------------------------- trim[5:0], half, sel, done, det, trim_limit
 ```
 
 ## Pins
@@ -38,15 +38,22 @@ over process, supply and temperature.
 | iref | input | 10 uA reference current, sourced into the pin by the bench |
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
-| en | input | low at power-up, and low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid and with dark input |
+| en | input | low at power-up, and low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid and with dark input; taken low for 100 ns and high again to recalibrate (see below) |
 | det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
+| trim_limit | output | 1 from done when the search ended at code 0 or 63, so the offset with the ambient current lies past an end of the +-6.4 uA trim range or within one LSB inside it; cleared by en low |
 
 A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. An
 edge closer to the strobe leaves the amplifier unsettled, and a later one leaves the pulse ended
 before the strobe. The logic registers each decision on clk_logic, 9.9 to 22 ns after the rising clk edge over
 the corners (14.4 ns at tt; make review, logic_clock, schematic), and det follows one strobe later.
+
+The search nulls the dark current and any ambient light present while it runs, so the host
+recalibrates (en low for 100 ns, then high, in an emitter-off gap of at least 1.3 us) before the
+current at pd can drift by 0.15 uA, and never less often than once a millisecond, and at once
+after any emitter-off strobe that decides 1. The datasheet's section on the threshold in the field
+gives the rule and what the channel does past the trim range.
 
 ## Results
 
@@ -129,7 +136,7 @@ met on the way are in [doc/design_notes.rst](doc/design_notes.rst).
 ## Use
 
 ```
-make          # builds the logic for co-simulation and runs the whole channel at tt
+make          # builds the logic for co-simulation, draws the tia and runs the whole channel at tt
 make gds      # draws the tia cell with Magic into build/gds/tia.gds
 make model    # the model bench at the five corners
 make logic    # rx_cal's self-checking bench and reset test in Icarus

@@ -15,10 +15,11 @@ resistor is a triode PMOS biased from a replica of the second stage.
 | iref | input | 10 uA reference current, sourced into the pin |
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
-| en | input | low at power-up and whenever the logic is to be held in reset; a rising edge starts calibration, which must see dark input |
+| en | input | low at power-up and whenever the logic is to be held in reset; a rising edge starts calibration, which must see dark input; taken low for 100 ns and high again to recalibrate |
 | det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
+| trim_limit | output | 1 from done when the search ended at code 0 or 63 (offset and ambient current past an end of the trim range, or within one LSB inside it); cleared by en low |
 
 ## Operating conditions
 
@@ -65,6 +66,44 @@ detection delay, from the pulse's leading edge to the comparator decision that i
 therefore the pulse's lead on the strobe plus about 0.5 ns of comparator delay (45.5 ns for the
 45 ns lead at tt; `signoff run signoff/baklava_rx.toml`, channel, tia extracted). The channel bench
 applies pulses leading by 20, 35 and 45 ns and prints the worst.
+
+## Threshold in the field
+
+The search nulls whatever current reaches pd while it runs, the photodiode's dark current and any
+ambient light included, so the threshold holds only while that current stays as it was. The host
+must therefore recalibrate by taking en low for at least 100 ns and high again in an emitter-off
+gap of at least 1.3 us. det is 0 from en low until done. Of the 0.25 uA that the threshold may be
+off, the trim leaves up to 0.1 uA, so the current at pd may drift by at most 0.15 uA between two
+calibrations. The interval must therefore be at most 0.15 uA divided by the steepest slope of the
+ambient and dark current, and never more than 1 ms. Lamp flicker of amplitude A at frequency f
+has a slope of up to 2 pi f A, so 1.5 uA of flicker at 120 Hz needs an interval of 130 us or
+less. The host also recalibrates at once after any emitter-off strobe that decides 1. In a model
+record of 20 ms with 5 uA of ambient carrying 1.5 uA of flicker, emitter-on and emitter-off strobes
+alternating and 2 uA pulses, an interval of 130 us gives no emitter-off strobe that decides 1 and
+no missed pulse at 100 and at 120 Hz, while 1 ms gives 4 and 6 emitter-off strobes that decide 1
+and 106 and 1300 missed pulses (`python3 -m baklava_rx.flicker`, model).
+
+| Event | What the channel does | What the host does |
+|---|---|---|
+| ambient or dark current rises after calibration by more than the 1 uA threshold | emitter-off strobes decide 1 | recalibrates in the next emitter-off gap |
+| it rises by less | the threshold falls by the same current | recalibrates at the next periodic slot |
+| it falls | the threshold rises by the same current, and weak pulses may be missed | recalibrates at the next periodic slot |
+| offset and ambient past the trim range (about 6.4 uA of light) | trim ends at 0, trim_limit is 1 and every strobe decides 1 | treats the channel as blinded |
+| offset past the other end | trim ends at 63, trim_limit is 1 and every strobe decides 0 | treats the channel as blocked |
+
+A rise of ambient light is the unsafe direction, because it reads as a beam that is clear. A rise
+beyond the threshold shows at the next emitter-off strobe, and the interval bounds a smaller one.
+A fall only lowers the sensitivity until the next calibration.
+
+The ambient bench calibrates with 3 uA of ambient present, lets it drift up by 0.15 uA while dark
+strobes and a 2 uA pulse are decided, raises it to 5 uA (an emitter-off
+strobe then decides 1), recalibrates, and then raises it to 8 uA and recalibrates again. With 3
+and 5 uA the dark strobes decide 0 and 2 uA pulses decide 1 (trim 17 and 7 at tt, 15 and 5 at
+ss_hot), and with 8 uA trim ends at 0, trim_limit is 1 and the dark strobes decide 1 (`signoff sim
+signoff/ambient.toml ambient`, tt and ss_hot, tia extracted). At 105 C, with tt devices and a
+1.8 V supply, the threshold is 0.86 uA with the code found at -40 C or at 27 C (31 at both) and
+1.06 uA after recalibration at 105 C (code 30), so the error is -0.14 uA without the rule and
++0.06 uA with it (`make drift`, schematic).
 
 ## Results
 
