@@ -34,6 +34,7 @@ vstep step 0 pwl(0 0 1259.5n 0 1260.5n {input_step_ua}) td={start_delay}
 gstair pd 0 stair 0 1u
 
 .control
+save v(vdd) v(done) v(det) v(half_in) v(sel_in) v(trim_readout) v(xdut.out) v(xdut.outn) v(xdut.outp) v(xdut.zero)
 let stop_time = start_delay + 4.02e-6
 tran 0.5n $&stop_time
 

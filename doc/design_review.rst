@@ -360,6 +360,100 @@ OpenSTA runs of a minimal decision path (cases H1 to H3). No serious fault was f
        off until done.
      - None. The datasheet's pin table and operating conditions state the rule.
 
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read as a designer would, from its netlists, benches and documents,
+with scratch decks at tt and ss_hot, and the supply and overload cases were rerun with the tia
+extracted before they were entered (cases J1 to J5). No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - J1
+     - The clocked benches ran ``tran 0.5n`` with no maximum step while the StrongARM
+       regenerates in about 0.2 ns. A step longer than about twice the regeneration time
+       constant integrates the imbalance with the wrong sign: a 0.2 ns step gave four decisions
+       of 1 against -8 mV at the latch input, 0.8 uA below the threshold, where a 20 ps step
+       gave 0.
+     - serious
+     - Every clocked deck includes the step grid, breakpoints 50 ps apart from the start of each
+       rising clk edge to 2.5 ns after it, so the step is 20 ps or less through each
+       regeneration window. The latch keeps its output buffers (design notes).
+     - J1_RESULT
+   * - J4
+     - The search ran once, at power-up. The dark current is 0.22 uA at 105 C, and 3 uA of
+       ambient light arriving after calibration made every dark strobe decide 1 (13 of 13 at tt
+       and ss_hot).
+     - serious
+     - The host recalibrates by en in an emitter-off gap, at an interval set by the steepest
+       drift of the current at pd (0.15 uA between calibrations, at most 1 ms) and at once after
+       an emitter-off strobe that decides 1. A new output, trim_limit, is 1 when the search ends
+       at code 0 or 63. The datasheet gives the rule and the behaviour past the trim range.
+     - ambient_function, ambient_seen, trim_limit_in_range, trim_limit_past_range and
+       past_range_det at every corner (signoff run of signoff/ambient.toml, tia extracted).
+       Threshold at 105 C (tt, 1.8 V) 0.86 uA with the codes found at -40 C and 27 C, 1.06 uA
+       after recalibration at 105 C (make drift, schematic). rx_cal's bench and reset test
+       check trim_limit (logic_bench, logic_reset), and the flow routes it (flow rows).
+
+Review of the plan for a threshold that holds
+---------------------------------------------
+
+The changes for J2 to J5 were read with only the specification and the changed plan at hand,
+with ngspice runs of the overload clamp devices alone (cases K1 to K4). Figures marked as
+estimates in the failing-case column are arithmetic on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - K1
+     - A clamp of two diode-connected nfet_01v8_lvt across Rf has its body at vss and its source
+       near the zero tap, so it conducts 150 uA only at 0.68 to 0.83 V (W of 20 to 100 um, tt
+       and ss at -40 C, single-device runs). At ss, -40 C and 1.62 V out reaches its ceiling
+       first, so the amplifier saturates again, and a W large enough would add tens of fF across
+       Rf.
+     - serious
+     - K1_FIX
+     - K1_RUN
+   * - K2
+     - A replica of the tia at a quarter of its current as the comparator reference adds its
+       own noise uncorrelated, twice the main amplifier's density, so the noise at the decision
+       grows by about 2.2 times (estimate), and a noise bench at out alone would not see it.
+     - serious
+     - K2_FIX
+     - K2_RUN
+   * - K3
+     - Taps decoupled partly to vdd can't follow out's supply gain, which spreads from 0.66 to
+       0.85 V/V at 30 MHz over the corners and rises sixfold from 10 to 30 MHz. The best fixed
+       ratio leaves 0.19 uA for 20 mV (estimate), and vdd on the zero tap reaches out through
+       the noise gain.
+     - serious
+     - That candidate was dropped.
+     - None.
+   * - K4
+     - A fixed 1 ms interval does not hold under lamp flicker: 1.5 uA of flicker at 120 Hz moves
+       the ambient by 1.1 uA within 1 ms, enough to take a dark strobe across the threshold or
+       leave a 2 uA pulse below it.
+     - serious
+     - The interval is at most 0.15 uA over the steepest slope of the current at pd (130 us for
+       1.5 uA at 120 Hz), and never more than 1 ms (datasheet, threshold in the field).
+     - The model record of 20 ms with 5 uA of ambient and 1.5 uA of flicker: no emitter-off
+       strobe that decides 1 and no missed pulse at 130 us, 4 and 6 and 106 and 1300 at 1 ms,
+       100 and 120 Hz (python3 -m baklava_rx.flicker, model). The ambient bench lets the
+       ambient drift by 0.15 uA after calibration (ambient_function, every corner).
+
 Recorded runs
 -------------
 

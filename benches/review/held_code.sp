@@ -32,13 +32,13 @@ xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 t
 cbridge clk_logic 0 10f
 
 .control
-save v(clk) v(xdut.dec) @ipd[current]
+save v(vdd) v(clk) v(xdut.dec) @ipd[current]
 tran 0.5n 5.3u
 
 * trip
 * The decision is read 40 ns after each strobe. The first 1 of the ramp sets
 * the trip, half a ramp step below the input at that strobe.
-let half_supply = v(clk)[length(v(clk)) - 1] / 2
+let half_supply = v(vdd)[0] / 2
 let trip_ua = -1
 meas tran first_decision find v(xdut.dec) at=390n
 let strobe = 350e-9

@@ -19,7 +19,15 @@ build_deck() {
         awk -f benches/review/deck.awk "benches/$bench.sp" |
             sed "s#build/rx_cal_cosim.vvp#$root/build/rx_cal_cosim.vvp#" |
             awk -v step="$step" '
+                # Breakpoints closer than minbreak are merged. Its default scales with the
+                # maximum step, and at 5 ps an event of the logic bridges landed a step of
+                # 6e-24 s that ngspice rejected as too small, so the reference keeps the
+                # value of the bounded run, 5e-5 of its 0.5 ns step.
+                /^\.control/ && step == "reference" {
+                    print ".option minbreak=2.5e-14"
+                }
                 /^tran / {
+                    print "save v(clk) v(xdut.dec)"
                     if (step == "reference")
                         $0 = $0 " 0 5p"
                     print

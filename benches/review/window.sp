@@ -13,10 +13,10 @@ cband xdut.outp xdut.outn {band_cap}
 ipd pd 0 pulse(0 {amplitude} 1479.5n 1n 1n 49n 202.5n)
 
 .control
-save v(clk) v(det) v(xdut.dec) @ipd[current]
+save v(vdd) v(clk) v(det) v(xdut.dec) @ipd[current]
 tran 0.5n 7.12u
 
-let half_supply = v(clk)[length(v(clk)) - 1] / 2
+let half_supply = v(vdd)[0] / 2
 let lead_min_ns = 1000
 let lead_max_ns = 0
 let detected = 0

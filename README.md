@@ -142,6 +142,11 @@ make model    # the model bench at the five corners
 make logic    # rx_cal's self-checking bench and reset test in Icarus
 make flow     # rx_cal placed and routed by the stock OpenROAD flow, and timed
 make check    # Python tests and signoff run on every configuration in signoff/
+make reference       # channel and offset at tt and ff_hot against a 5 ps maximum step
+make drift           # threshold at 105 C with codes found at -40 C and 27 C
+make window          # detection window against pulse lead and amplitude
+make latch_history   # latch with and without its output buffers, near-zero input
+make decision_noise  # decision noise per strobe, with and without a band limit
 ```
 
 signoff/baklava_rx.toml holds the whole channel with the tia extracted from its layout, and
