@@ -203,7 +203,7 @@ def bias_copy(k):
     return [
         f"iref_{k} vdd iref_{k} 10u",
         f"rref_{k} vdd iref_{k} 100meg",
-        f"xbias_{k} iref_{k} ib_tia_{k} ib_dac_{k} ib_pre_{k} ib_ref_{k} vdd 0 bias",
+        f"xbias_{k} iref_{k} ib_tia_{k} ib_dac_{k} ib_pre_{k} ib_ref_{k} vdd 0 ib_dump_{k} bias",
     ]
 
 
@@ -231,7 +231,7 @@ def blocks_deck(copies=COPIES):
             f"* copy {k}",
             *bias_copy(k),
             f"xref_{k} zero_{k} threshold_{k} ib_ref_{k} vdd 0 ref_string",
-            f"xdac_{k} dac_{k} t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac_{k} vdd 0 trim_dac",
+            f"xdac_{k} dac_{k} t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac_{k} zero_{k} ib_dump_{k} vdd 0 trim_dac",
             f"vmeter_{k} dac_{k} held_{k} dc 0",
             f"efollow_{k} held_{k} 0 zero_{k} 0 1",
             f"xtia_{k} pd_{k} zero_{k} out_{k} out_{k} ib_tia_{k} vdd 0 tia",
@@ -291,6 +291,7 @@ def comparator_deck(zero, copies=COPIES_COMPARATOR):
             f"rload_tia_{k} ib_tia_{k} 0 50k",
             f"rload_dac_{k} ib_dac_{k} 0 50k",
             f"rload_ref_{k} vdd ib_ref_{k} 50k",
+            f"rload_dump_{k} ib_dump_{k} 0 50k",
             f"vin_{k} inp_{k} zero dc 0",
             f"xpre_{k} inp_{k} zero outp_{k} outn_{k} ib_pre_{k} vdd 0 preamp",
             f"xlatch_{k} outp_{k} outn_{k} clk dec_{k} vdd 0 latch",

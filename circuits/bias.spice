@@ -1,4 +1,4 @@
-.subckt bias iref ib_tia ib_dac ib_pre ib_ref vdd vss
+.subckt bias iref ib_tia ib_dac ib_pre ib_ref vdd vss ib_dump
 
 * reference diode
 xrshift iref nbias vss sky130_fd_pr__res_high_po_0p35 l=30 $ 30 kohm, lifts iref 0.3 V above the diode to serve as the nmos cascode gate
@@ -40,6 +40,11 @@ xmp2c ib_dac pcasc dac_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4
 xmp5a pre_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 10 uA
 xmp5b pre_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp5c ib_pre pcasc pre_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmp1c
+
+* ib_dump source
+xmp6a dump_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ two units, 10 uA
+xmp6b dump_mid pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp6c ib_dump pcasc dump_mid vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ as xmp1c
 
 * wire estimates
 cwiref iref vss 20f

@@ -19,8 +19,10 @@ xcdelay2 delay2 vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 xdelay_out delay2 vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_2 $ _2 drives the bridge and wiring
 
 * switch drive pairs
-* The true output passes one more inverter than the complement, which keeps
-* the pair within about one gate delay without a matching network.
+* The true output passes one more inverter than the complement, so a bit
+* leaves the dump before it joins pd and joins the dump before it leaves pd.
+* Keep that order. The dump sits at the level of pd, and a gap as a bit leaves
+* pd would float the unit's drain and send the switch charge into pd.
 xtrue_t0 trim_in0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2 $ _2 for switch gates and wiring
 xcomp_t0 trim_in0 vss vss vdd vdd t0b sky130_fd_sc_hd__inv_2
 xtrue_t1 trim_in1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2

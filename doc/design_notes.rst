@@ -343,3 +343,49 @@ In Icarus 13.0, ``$isunknown({trim, half, sel})`` returned 1 with every bit know
 test on a plain vector or on a concatenation of two one-bit signals worked. The logic testbench
 would have counted false failures. Both testbenches test the outputs with a reduction XOR or bit
 by bit instead.
+
+Trim DAC dump node at vdd
+-------------------------
+
+Each bit's dump switch took its current from vdd, while its switch to pd sat near the zero tap.
+The shared drain of a bit's units therefore moved between pd and about vdd - VGS when the bit was
+steered, by 0.11 V on bit 5 at tt and 0.43 V at ff_hot (an operating-point deck of the channel
+schematic, not kept), and that charge went through pd. As a bit left pd, its dump switch also turned on one
+inverter ahead of its pd switch turning off, so vdd fed pd for that time. The net glitch charge
+into pd reached 3.67 fC at tt and 13.6 fC at ff_hot, both as bit 5 joined pd (trim_glitch at every
+corner before the change, tia extracted). Each step still settled within 1 mV in 47.5 ns at most.
+
+The dump node is now held at the zero tap by a two-stage buffer inside the trim DAC, an NMOS pair
+with a PMOS output stage and Miller compensation, fed with 10 uA from a new bias output. Its
+loop has 65 to 74 dB of gain, crosses at 11 to 20 MHz and keeps 61 to 89 deg of margin over the
+corners and dump loads of 0 to 12.7 uA (a scratch deck of the buffer with 60 fF on the dump
+node). The dump node sits 0.2 to 2.2 mV below pd at code 32. The largest glitch is now 0.42 fC at
+tt and 0.80 fC at ff_hot, and 1.74 fC at ss_cold (trim_glitch, extracted). At ss_cold the
+switches run saturated, so the drain does not move with the dump level, and the turn-off glitch
+there is the same as before (1.76 fC). It rises with the bit current at one switch size (0.18 to
+0.47 fC on bits 0 to 3). With the ideal step placed where the DAC's current crosses the middle of
+its step, 33 ps after the drive, bit 5 still gives 1.53 fC (a scratch copy of the bench at
+ss_cold), so it is charge and not a late handover. Its cause was not found. The channel draws
+0.582 mA at tt, against 0.566 mA before (signoff sim of channel).
+
+Full break-before-make drive
+----------------------------
+
+The drivers were first rebuilt as cross-coupled nor2 pairs, so that each switch turned on only
+after its partner's drive had fallen. With the dump node at the zero tap, bit 5 turning off then
+gave 0.89 fC at tt and 1.50 fC at ff_hot, against 0.42 and 0.44 fC with the original order (a
+scratch copy of the project, trim_glitch at tt and ff_hot, extracted). The likely cause is that
+the unit's drain floats in the gap, so the pd switch's channel charge can only go to pd. The drivers keep their
+original cells, in which the complement leads the true output by one inverter. A bit therefore
+leaves the dump before it joins pd, and joins the dump before it leaves pd. The gap as a bit joins
+pd lets the drain of bit 5 fall by 24 to 71 mV over the corners (trim_glitch), and pd returns
+that charge well within the settling time.
+
+Glitch bench measures
+---------------------
+
+The first glitch bench ended its transient 200 ns after the last edge and failed at that last
+point with a time step too small, although every measure had its data. The run now ends 10 ns
+later. Its settling search first started at the input edge, and with the half cell's step of 1.08 mV
+at ff_hot, only just above the 1 mV band, the crossing fell at the very start of the search and
+the measure failed. The search now starts 1 ns before the edge.

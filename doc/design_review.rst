@@ -360,6 +360,41 @@ OpenSTA runs of a minimal decision path (cases H1 to H3). No serious fault was f
        off until done.
      - None. The datasheet's pin table and operating conditions state the rule.
 
+Review of the signed-off channel
+--------------------------------
+
+The changes planned after sign-off were read with the specification, the plan and the kit's files
+at hand. The trim DAC's switching was then measured on the channel before and after its change,
+with the tia extracted and the other blocks from their schematics. The glitch is the net charge
+that the DAC draws out of pd beyond an ideal step placed where the true switch drive crosses
+mid-supply, read through a meter in series with the DAC's output. Across the 0.5 pF of Cf, 1 fC is
+2 mV at out, against the 10 mV threshold step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - J5
+     - Each bit's dump switch took its current from vdd, and its drive led that of the switch to
+       pd by one inverter. The shared drain of the bit's units moved by up to 0.43 V (bit 5,
+       ff_hot) when the bit was steered, and vdd fed pd while both switches conducted as the bit
+       left pd. The glitch into pd reached 3.67 fC at tt and 13.6 fC at ff_hot (27 mV at out) as
+       bit 5 joined pd. Out still settled within 1 mV in 47.5 ns at most.
+     - minor
+     - A two-stage buffer in the trim DAC holds the dump node at the zero tap, within 2.2 mV of pd.
+       The drivers keep their order, so a bit leaves the dump before it joins pd and joins the
+       dump before it leaves pd. A full break-before-make pair doubled the turn-off glitch and was
+       not adopted (design notes, full break-before-make drive).
+     - trim_glitch_charge (at most 3 fC) and trim_settling (at most 76 ns) at every corner:
+       largest glitch 0.42, 1.74, 0.82, 0.70 and 0.80 fC and settling 35.0, 41.3, 45.1, 27.1 and
+       45.4 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff sim of trim_glitch, extracted).
+       The planted fault with the dump switches back at vdd is caught by trim_glitch_charge.
+
 Recorded runs
 -------------
 
