@@ -356,17 +356,20 @@ into pd reached 3.67 fC at tt and 13.6 fC at ff_hot, both as bit 5 joined pd (tr
 corner before the change, tia extracted). Each step still settled within 1 mV in 47.5 ns at most.
 
 The dump node is now held at the zero tap by a two-stage buffer inside the trim DAC, an NMOS pair
-with a PMOS output stage and Miller compensation, fed with 10 uA from a new bias output. Its
-loop has 65 to 74 dB of gain, crosses at 11 to 20 MHz and keeps 61 to 89 deg of margin over the
-corners and dump loads of 0 to 12.7 uA (a scratch deck of the buffer with 60 fF on the dump
-node). The dump node sits 0.2 to 2.2 mV below pd at code 32. The largest glitch is now 0.42 fC at
-tt and 0.80 fC at ff_hot, and 1.74 fC at ss_cold (trim_glitch, extracted). At ss_cold the
-switches run saturated, so the drain does not move with the dump level, and the turn-off glitch
-there is the same as before (1.76 fC). It rises with the bit current at one switch size (0.18 to
-0.47 fC on bits 0 to 3). With the ideal step placed where the DAC's current crosses the middle of
-its step, 33 ps after the drive, bit 5 still gives 1.53 fC (a scratch copy of the bench at
-ss_cold), so it is charge and not a late handover. Its cause was not found. The channel draws
-0.582 mA at tt, against 0.566 mA before (signoff sim of channel).
+with a PMOS output stage and Miller compensation, fed with 10 uA from a new bias output. Its loop
+has 65 to 74 dB of gain, crosses at 11 to 20 MHz and keeps 61 to 89 deg of margin over the corners
+and dump loads of 0 to 12.7 uA (a scratch deck of the buffer alone, schematic, with 60 fF on the
+dump node). The dump node sits 0.2 to 2.2 mV below pd at code 32 (trim_glitch). The largest glitch
+is now 0.42 fC at tt and 0.80 fC at ff_hot, and 1.74 fC at ss_cold (trim_glitch, extracted). At
+ss_cold the switches run saturated, so the drain does not move with the dump level, and the turn-
+off glitch there is the same as before (1.76 fC). It rises with the bit current at one switch size
+(0.18 to 0.47 fC on bits 0 to 3). With the ideal step placed where the DAC's current crosses the
+middle of its step, 33 ps after the drive, bit 5 still gives 1.53 fC (a scratch copy of the bench
+at ss_cold, extracted), so it is charge and not a late handover. Its cause was not found. The
+channel draws 0.582 mA at tt, against 0.566 mA before (signoff sim of channel, extracted). The
+channel still calibrates and detects at tt and ff_hot, the residual offset there is 0.08 and 0.00
+uA, and the noise row is 17.1 and 17.6 nA at ss_hot and ff_hot, 105 C, as before (signoff sim of
+channel, offset and tia_noise, extracted).
 
 Full break-before-make drive
 ----------------------------

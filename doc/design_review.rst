@@ -364,11 +364,14 @@ Review of the signed-off channel
 --------------------------------
 
 The changes planned after sign-off were read with the specification, the plan and the kit's files
-at hand. The trim DAC's switching was then measured on the channel before and after its change,
-with the tia extracted and the other blocks from their schematics. The glitch is the net charge
-that the DAC draws out of pd beyond an ideal step placed where the true switch drive crosses
-mid-supply, read through a meter in series with the DAC's output. Across the 0.5 pF of Cf, 1 fC is
-2 mV at out, against the 10 mV threshold step.
+at hand. That reading found no serious fault in the trim DAC's switching once the dump node sits at
+the level of pd, and put the fall of bit 5's drain in the gap, as the bit joins pd, at about 20 mV.
+Measured, the fall is 24 to 71 mV over the corners, and pd returns its charge well before the next
+strobe (trim_glitch). The switching was measured on the channel before and after its change, with
+the tia extracted and the other blocks from their schematics. The glitch is the net charge that the
+DAC draws out of pd beyond an ideal step placed where the true switch drive crosses mid-supply,
+read through a meter in series with the DAC's output. Across the 0.5 pF of Cf, 1 fC is 2 mV at out,
+against the 10 mV threshold step.
 
 .. list-table::
    :header-rows: 1
@@ -388,12 +391,13 @@ mid-supply, read through a meter in series with the DAC's output. Across the 0.5
      - minor
      - A two-stage buffer in the trim DAC holds the dump node at the zero tap, within 2.2 mV of pd.
        The drivers keep their order, so a bit leaves the dump before it joins pd and joins the
-       dump before it leaves pd. A full break-before-make pair doubled the turn-off glitch and was
-       not adopted (design notes, full break-before-make drive).
+       dump before it leaves pd. A full break-before-make pair raised the turn-off glitch two to
+       three times and was not adopted (design notes, full break-before-make drive).
      - trim_glitch_charge (at most 3 fC) and trim_settling (at most 76 ns) at every corner:
        largest glitch 0.42, 1.74, 0.82, 0.70 and 0.80 fC and settling 35.0, 41.3, 45.1, 27.1 and
-       45.4 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff sim of trim_glitch, extracted).
-       The planted fault with the dump switches back at vdd is caught by trim_glitch_charge.
+       45.4 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff run of the trim switching
+       configuration, extracted). The planted fault with the dump switches back at vdd is caught
+       by trim_glitch_charge at tt, ff_cold and ff_hot (13.6 fC at ff_hot).
 
 Recorded runs
 -------------
