@@ -402,12 +402,36 @@ extracted before they were entered (cases J1 to J5). No limit was eased.
        after recalibration at 105 C (make drift, schematic). rx_cal's bench and reset test
        check trim_limit (logic_bench, logic_reset), and the flow routes it (flow rows).
 
+   * - J5
+     - Each bit's dump switch took its current from vdd, and its drive led that of the switch to
+       pd by one inverter. The shared drain of the bit's units moved by up to 0.43 V (bit 5,
+       ff_hot) when the bit was steered, and vdd fed pd while both switches conducted as the bit
+       left pd. The glitch into pd reached 3.67 fC at tt and 13.6 fC at ff_hot (27 mV at out) as
+       bit 5 joined pd. Out still settled within 1 mV in 47.5 ns at most.
+     - minor
+     - A two-stage buffer in the trim DAC holds the dump node at the zero tap, within 2.2 mV of pd.
+       The drivers keep their order, so a bit leaves the dump before it joins pd and joins the
+       dump before it leaves pd. A full break-before-make pair raised the turn-off glitch two to
+       three times and was not adopted (design notes, full break-before-make drive).
+     - trim_glitch_charge (at most 3 fC) and trim_settling (at most 76 ns) at every corner:
+       largest glitch 0.42, 1.74, 0.82, 0.70 and 0.80 fC and settling 35.0, 41.3, 45.1, 27.1 and
+       45.4 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff run of the trim switching
+       configuration, extracted). The planted fault with the dump switches back at vdd is caught
+       by trim_glitch_charge at tt, ff_cold and ff_hot (13.6 fC at ff_hot).
+
+The glitch of J5 is the net charge that the DAC draws out of pd beyond an ideal step placed
+where the switch drive crosses mid-supply, read through a meter in series with the DAC's output.
+Across the 0.5 pF of Cf, 1 fC is 2 mV at out, against the 10 mV threshold step.
+
 Review of the plan for a threshold that holds
 ---------------------------------------------
 
 The changes for J2 to J5 were read with only the specification and the changed plan at hand,
 with ngspice runs of the overload clamp devices alone (cases K1 to K4). Figures marked as
-estimates in the failing-case column are arithmetic on the plan.
+estimates in the failing-case column are arithmetic on the plan. No serious fault was found in
+the trim DAC's switching once the dump node sits at the level of pd. The reading put the fall of
+bit 5's drain in the gap, as the bit joins pd, at about 20 mV, and trim_glitch measures 24 to
+71 mV over the corners, made up well before the next strobe.
 
 .. list-table::
    :header-rows: 1
