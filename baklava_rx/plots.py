@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 HOT_CORNERS = ["tt_temp_105", "ss_hot_temp_105", "ff_hot_temp_105"]
 RUN = Path("build/signoff/baklava_rx/spec")
+SUPPLY_RUN = Path("build/signoff/supply/spec")
 FIGURE_SIZE = (6.4, 3.6)
 
 
@@ -109,6 +110,17 @@ def calibration_yield(run, out, limit_ua=0.25):
     finish(figure, out / "yield.png", "Calibration yield record of the model (model)")
 
 
+def supply_rejection(run, out):
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        columns = read_columns(run / "supply_rejection" / corner / "supply_rejection.dat")
+        axes.loglog(columns["frequency"], columns["rejection"], label=corner)
+    axes.set(xlabel="frequency (Hz)", ylabel="input-referred shift (uA/V)")
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend(fontsize=8)
+    finish(figure, out / "supply_rejection.png", "Supply to decision, referred to pd, tia extracted (supply_rejection)")
+
+
 def layout(gds, out):
     import klayout.lay as lay
 
@@ -131,7 +143,9 @@ PLOTS = {
     "noise_density": noise_density,
     "calibration": calibration,
     "yield": calibration_yield,
+    "supply_rejection": supply_rejection,
 }
+RUNS = {"supply_rejection": SUPPLY_RUN}
 
 
 def main(argv=None):
@@ -146,7 +160,7 @@ def main(argv=None):
             if name == "layout":
                 layout(Path("build/gds/tia.gds"), out)
             elif name in PLOTS:
-                PLOTS[name](RUN, out)
+                PLOTS[name](RUNS.get(name, RUN), out)
             else:
                 raise PlotError(f"unknown plot {name}")
     except PlotError as error:

@@ -4,6 +4,11 @@ channel: whole receiver with the calibration logic co-simulated, dark strobes an
 .csparam first_lead={first_lead}
 .include "$ROOT/benches/whole_channel.inc"
 
+* supply
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 100meg
+
 * pulses
 * The strobes are the rising clk edges at 50 ns + k x 100 ns. The pulses lead
 * the strobes at 1750, 2350 and 2650 ns by first_lead (35 ns), 20 and 45 ns,

@@ -6,6 +6,11 @@ offset: trip at mid-code from a triangle sweep with the clock held off, then the
 .csparam start_delay={start_delay}
 .include "$ROOT/benches/whole_channel.inc"
 
+* supply
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 100meg
+
 * trip at mid-code
 * rx_cal holds code 32 on the zero tap until the clock starts. The sweep runs
 * up and down at the same rate, so the mean of its two crossings cancels the

@@ -12,10 +12,11 @@ bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
 
 * static switch drives, trim code 32 on the zero tap
 vhigh high 0 {vdd}
-xbias iref ib_tia ib_dac ib_pre ib_ref vdd 0 bias
+xfilter vdd vdd_filtered 0 supply_filter
+xbias iref ib_tia ib_dac ib_pre ib_ref vdd_filtered 0 bias
 xref zero threshold ib_ref vdd 0 ref_string
-xtia pd zero out fb ib_tia vdd 0 tia
-xdac pd 0 0 0 0 0 high high high high high high 0 0 high ib_dac vdd 0 trim_dac
+xtia pd zero out fb ib_tia vdd_filtered 0 tia
+xdac pd 0 0 0 0 0 high high high high high high 0 0 high ib_dac vdd_filtered 0 trim_dac
 xmux zero threshold ref 0 high vdd 0 tap_mux
 xpre out ref outp outn ib_pre vdd 0 preamp
 xlatch outp outn 0 dec vdd 0 latch

@@ -1,9 +1,5 @@
 .option num_threads=1
 
-vsupply vdd 0 {vdd}
-iref vdd iref 10u
-rref vdd iref 100meg
-
 * clock and enable
 * Both start after start_delay, and until then rx_cal holds its reset code.
 vclk clk_source 0 pulse(0 {vdd} {start_delay + 49.5n} 1n 1n 49n 100n)

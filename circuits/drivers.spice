@@ -1,5 +1,5 @@
 .subckt drivers clk clk_latch clk_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in
-+ t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb sel selb dec dec_logic vdd vss
++ t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb sel selb dec dec_logic vdd vss vdd_filtered
 
 * latch clock
 xclk_latch clk vss vss vdd vdd clk_latch sky130_fd_sc_hd__clkbuf_4 $ _4 for tens of fF of strongarm clock
@@ -20,23 +20,25 @@ xdelay_out delay2 vss vss vdd vdd clk_logic sky130_fd_sc_hd__buf_2 $ _2 drives t
 
 * switch drive pairs
 * The true output passes one more inverter than the complement, which keeps
-* the pair within about one gate delay without a matching network.
-xtrue_t0 trim_in0 vss vss vdd vdd t0 sky130_fd_sc_hd__buf_2 $ _2 for switch gates and wiring
-xcomp_t0 trim_in0 vss vss vdd vdd t0b sky130_fd_sc_hd__inv_2
-xtrue_t1 trim_in1 vss vss vdd vdd t1 sky130_fd_sc_hd__buf_2
-xcomp_t1 trim_in1 vss vss vdd vdd t1b sky130_fd_sc_hd__inv_2
-xtrue_t2 trim_in2 vss vss vdd vdd t2 sky130_fd_sc_hd__buf_2
-xcomp_t2 trim_in2 vss vss vdd vdd t2b sky130_fd_sc_hd__inv_2
-xtrue_t3 trim_in3 vss vss vdd vdd t3 sky130_fd_sc_hd__buf_2
-xcomp_t3 trim_in3 vss vss vdd vdd t3b sky130_fd_sc_hd__inv_2
-xtrue_t4 trim_in4 vss vss vdd vdd t4 sky130_fd_sc_hd__buf_2
-xcomp_t4 trim_in4 vss vss vdd vdd t4b sky130_fd_sc_hd__inv_2
-xtrue_t5 trim_in5 vss vss vdd vdd t5 sky130_fd_sc_hd__buf_2
-xcomp_t5 trim_in5 vss vss vdd vdd t5b sky130_fd_sc_hd__inv_2
-xtrue_half half_in vss vss vdd vdd half sky130_fd_sc_hd__buf_2
-xcomp_half half_in vss vss vdd vdd halfb sky130_fd_sc_hd__inv_2
-xtrue_sel sel_in vss vss vdd vdd sel sky130_fd_sc_hd__buf_2
-xcomp_sel sel_in vss vss vdd vdd selb sky130_fd_sc_hd__inv_2
+* the pair within about one gate delay without a matching network. The pairs
+* run from the filtered supply, because a gate held at a rail couples that
+* rail into pd and the taps through the switches.
+xtrue_t0 trim_in0 vss vss vdd_filtered vdd_filtered t0 sky130_fd_sc_hd__buf_2 $ _2 for switch gates and wiring
+xcomp_t0 trim_in0 vss vss vdd_filtered vdd_filtered t0b sky130_fd_sc_hd__inv_2
+xtrue_t1 trim_in1 vss vss vdd_filtered vdd_filtered t1 sky130_fd_sc_hd__buf_2
+xcomp_t1 trim_in1 vss vss vdd_filtered vdd_filtered t1b sky130_fd_sc_hd__inv_2
+xtrue_t2 trim_in2 vss vss vdd_filtered vdd_filtered t2 sky130_fd_sc_hd__buf_2
+xcomp_t2 trim_in2 vss vss vdd_filtered vdd_filtered t2b sky130_fd_sc_hd__inv_2
+xtrue_t3 trim_in3 vss vss vdd_filtered vdd_filtered t3 sky130_fd_sc_hd__buf_2
+xcomp_t3 trim_in3 vss vss vdd_filtered vdd_filtered t3b sky130_fd_sc_hd__inv_2
+xtrue_t4 trim_in4 vss vss vdd_filtered vdd_filtered t4 sky130_fd_sc_hd__buf_2
+xcomp_t4 trim_in4 vss vss vdd_filtered vdd_filtered t4b sky130_fd_sc_hd__inv_2
+xtrue_t5 trim_in5 vss vss vdd_filtered vdd_filtered t5 sky130_fd_sc_hd__buf_2
+xcomp_t5 trim_in5 vss vss vdd_filtered vdd_filtered t5b sky130_fd_sc_hd__inv_2
+xtrue_half half_in vss vss vdd_filtered vdd_filtered half sky130_fd_sc_hd__buf_2
+xcomp_half half_in vss vss vdd_filtered vdd_filtered halfb sky130_fd_sc_hd__inv_2
+xtrue_sel sel_in vss vss vdd_filtered vdd_filtered sel sky130_fd_sc_hd__buf_2
+xcomp_sel sel_in vss vss vdd_filtered vdd_filtered selb sky130_fd_sc_hd__inv_2
 
 * decision to logic
 xdec dec vss vss vdd vdd dec_logic sky130_fd_sc_hd__buf_1 $ _1 keeps the latch output load small
