@@ -13,6 +13,7 @@ END = "<!-- end of results table -->"
 CONFIGURATIONS = [
     ("baklava_rx", "signoff run signoff/baklava_rx.toml"),
     ("tia", "signoff run signoff/tia.toml"),
+    ("supply", "signoff run signoff/supply.toml"),
 ]
 SOURCES = {
     ("baklava_rx", "model"): "model, parameters from block simulations with the tia extracted",
@@ -20,6 +21,8 @@ SOURCES = {
     ("baklava_rx", "flow"): "routed logic, OpenSTA at the Liberty corners",
     ("baklava_rx", None): "tia extracted, other blocks schematic",
     ("tia", None): "extracted layout of the tia alone",
+    ("supply", "supply_rejection"): "tia extracted, other blocks schematic, ac at the vdd pin",
+    ("supply", None): "tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm",
 }
 
 

@@ -41,13 +41,12 @@ clogic logic_load 0 {logic_capacitance}
 ipd pd 0 pwl(0 0 1459.5n 0 1460.5n 0.8u 1579.5n 0.8u 1580.5n 0)
 
 .control
-save v(vdd) v(board) i(lpackage) v(en) v(done) v(clk) v(xdut.outp) v(xdut.outn) v(xdut.out) v(xdut.ref) v(trim_readout)
+save v(vdd) v(board) v(done) v(xdut.outp) v(xdut.outn) v(xdut.out) v(xdut.ref)
 tran 0.5n 4.26u
 
 let supply = v(board)[0]
 let done_level = v(done) / supply
 let difference = v(xdut.outp) - v(xdut.outn)
-let half_supply = supply / 2
 
 * operating point with en low
 let op_zero = v(xdut.ref)[0]

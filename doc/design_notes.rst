@@ -343,3 +343,75 @@ In Icarus 13.0, ``$isunknown({trim, half, sel})`` returned 1 with every bit know
 test on a plain vector or on a concatenation of two one-bit signals worked. The logic testbench
 would have counted false failures. Both testbenches test the outputs with a reduction XOR or bit
 by bit instead.
+
+Supply noise at the strobe
+--------------------------
+
+Above a few MHz Cc and Mz tie the gate of M6 to its drain, so out follows vdd while the taps are
+referred to vss. With vdd fed through 1 nH and 0.5 ohm, a 20 mV dip of the board supply moved the
+threshold by 1.38 uA at tt when its edge came 2 ns before the strobe, 0.48 uA at 5 ns and 0.21 uA
+at 20 ns (signoff sim of supply at tt, extracted, before the filter), and by 1.13 to 1.66 uA over
+the corners (signoff run of supply, fault supply_filter_bypassed). The chip carries no
+decoupling on vdd, and its own strobe and logic currents ring vdd by 8 to 24 mV peak to peak
+behind the package (signoff run of supply, quiet_bounce_mv). That ringing is the same at every
+strobe, calibration included, so it is trimmed out with the offset.
+
+The bias, the tia, the trim DAC and the switch drivers now run from a filtered supply, 101 ohm
+from vdd with 1 nF of NMOS capacitors to vss (supply_filter). The threshold moves by 0.049 to
+0.073 uA over the corners (signoff run of supply, extracted), and the input-referred rejection at
+30 MHz is 4.7 to 6.3 uA/V against 67 to 105 uA/V before (supply_rejection, extracted). The
+capacitors take 0.128 mm2 of gate area, sixteen times the tia cell, and are not drawn yet.
+
+Replica reference too noisy
+---------------------------
+
+A replica of the amplifier driving the comparator reference would carry out's supply coupling to
+both preamp inputs. Its noise reaches the comparator uncorrelated with the main amplifier's. A
+copy of the drawn tia at full current, with 1.6 pF on its input, raised the noise row to 23.1 nA at
+ff_hot and 105 C (a scratch copy of tia_noise, extracted), and a quarter-current replica has twice
+its noise density. The full-current copy would also take the supply current to about 0.88 mA. The
+replica was not adopted.
+
+Filter time constant and the other supply paths
+-----------------------------------------------
+
+With only the tia behind the filter, a 20 mV step with a 1 ns edge on an ideal supply moved the
+threshold by 0.176, 0.128 and 0.106 uA with 300, 500 and 700 pF behind 100 ohm, against 1.36 uA
+unfiltered (scratch step decks at tt, extracted). The error fell only as the time constant to the
+power 0.6, because the other blocks kept a floor of 0.064 uA at tt and 0.075 uA at ss_hot even
+behind 10 nF. The switch drivers set most of that floor. A switch gate held at vdd couples vdd into
+pd and the taps through the switch capacitances. With the bias, the trim DAC and the switch
+drivers behind the filter as well, 1 nF gives 0.058 uA at tt and 0.063 uA at ss_hot in the same
+decks. The latch clock buffer and the logic-clock delay stay on vdd, because their switching
+currents would ring the filtered supply.
+
+A capacitor from the mirror node d1 to vss lets M4 supply the current that Cc needs when n1
+follows vdd, and it cancelled the error after the first 2 ns. It also places a mirror pole near
+the loop crossing, and 0.4 pF cut the margin at ff_hot from 53.7 to 45.9 deg (a scratch copy of
+tia_loop, extracted), so it was not kept.
+
+Replica sink headroom behind the filter
+---------------------------------------
+
+The filter drops 37 mV at tt. The replica sink of Mz follows the supply of M6 and its VDS falls
+from 0.146 to 0.114 V at ss_cold, with the phase margin there at 98.3 deg (signoff sim of
+tia_loop, extracted). A larger resistor would take less area for the same time constant, but at
+150 ohm the margin at ss_cold began to fall (94.5 deg, a scratch copy of tia_loop), so the
+resistor was held near 100 ohm.
+
+At the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica sink was already in
+triode, and the drop takes its VDS from 0.081 to 0.063 V and the phase margin from 38.2 to
+21.5 deg. With 50 ohm the margin there is 29.5 deg (make review's mz_drawn deck at sf_cold, run
+by hand with and without the filter, schematic with wire estimates). A resistor of 50 ohm needs
+2 nF for the same time constant.
+
+Logic-clock delay under supply dips
+-----------------------------------
+
+The two RC sections of the logic-clock delay ramp for tens of ns, and a buffer's threshold moves
+with vdd, so a dip during the ramp shifts clk_logic. Under 20 mV dips from 50 ns before to 20 ns
+after the strobe, with vdd through 1 nH and 0.5 ohm, the delay moves by at most 0.47 ns at ss_cold
+and 0.07 ns at ff_cold, and no dip gives a second edge (signoff run of supply, supply_clock). The
+least delay is 9.86 ns at ff_cold, 0.04 ns under the 9.9 ns that the logic's constraints take,
+while the decision is valid 0.36 ns after the strobe there. The constraints were left as they
+are, because the 7.5 ns that they allow the decision covers that shortfall many times over.

@@ -360,6 +360,47 @@ OpenSTA runs of a minimal decision path (cases H1 to H3). No serious fault was f
        off until done.
      - None. The datasheet's pin table and operating conditions state the rule.
 
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read again for its behaviour in a light curtain, where the emitter
+driver draws its pulse from the same supply at the strobe. "supply run" is ``signoff run
+signoff/supply.toml``, whose benches feed vdd through 1 nH and 0.5 ohm, with the tia extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - J3
+     - Above a few MHz Cc and Mz tie the gate of M6 to its drain, so out follows vdd while the
+       taps are referred to vss. out - ref moves 0.13 V/V at 10 MHz and 0.66 to 0.85 V/V at
+       30 MHz. With vdd fed through 1 nH and 0.5 ohm, a 20 mV dip on the board moved the
+       threshold by 1.13 (ss_cold) to 1.66 uA (ff_cold), 1.37 uA at tt, the worst edge 2 ns
+       before the strobe (supply run, fault supply_filter_bypassed, extracted).
+     - serious
+     - The bias, the tia, the trim DAC and the switch drivers run from a filtered supply
+       (101 ohm and 1 nF, 37 mV of drop at tt). A replica amplifier as the comparator
+       reference raised the noise row to 23.1 nA at full current, and taps coupled to vdd
+       cannot follow the spread of out's supply gain over the corners (design notes). The
+       drop takes 32 mV from the replica sink of Mz at ss_cold. At the sf skew, -40 C, 1.62 V,
+       outside the sign-off corners, the margin falls from 38.2 to 21.5 deg (schematic with
+       wire estimates), which widens the pending sf cold case.
+     - supply_threshold at every corner: 0.052 (tt), 0.049 (ss_cold), 0.055 (ss_hot), 0.062
+       (ff_cold) and 0.073 uA (ff_hot) against 0.1 uA, edges swept from 50 ns before the strobe
+       to the strobe (supply run, extracted). The fault supply_filter_bypassed puts the blocks
+       back on vdd and fails the row at every corner. Rejection at 30 MHz 4.7 to 6.3 uA/V (supply_rejection).
+       Under dips from 50 ns before to 20 ns after the strobe the logic-clock delay moves by at
+       most 0.47 ns (ss_cold), clk_logic keeps one edge a strobe, and the decision leads it by
+       at least 9.5 ns (ff_cold, least delay 9.86 ns against the 9.9 ns that the logic's
+       constraints take) (supply run, supply_clock). phase_margin, bandwidth, transimpedance
+       and noise hold at every corner, and channel and offset at tt and ff_hot (signoff sim,
+       extracted).
+
 Recorded runs
 -------------
 

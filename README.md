@@ -97,7 +97,8 @@ stand in [signoff/pending](signoff/pending) with their best figures, all from th
 not track 1/gm6 within 15 % (Rz gm6 from 7.2 to 16.1), the loop keeps only 31.9 to 46.4 deg with
 Mz shorted against the 45 deg aimed at (35.0 deg at best with twice the second-stage current),
 and at the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica runs out of headroom
-and the loop has 38.2 deg. The datasheet lists them under open items.
+and the loop has 38.2 deg, or 21.5 deg behind the supply filter (a hand run of the same deck). The
+datasheet lists them under open items.
 
 ## Blocks
 
@@ -112,6 +113,7 @@ and the loop has 38.2 deg. The datasheet lists them under open items.
 | circuits/preamp.spice | resistively loaded lvt NMOS pair, gain about 8 |
 | circuits/latch.spice | StrongARM comparator with integration capacitors and NAND SR latch |
 | circuits/drivers.spice | standard-cell switch drivers, latch clock buffer, logic-clock delay |
+| circuits/supply_filter.spice | 101 ohm and 1 nF filter that feeds the bias, tia, trim_dac and switch drivers |
 | circuits/rx_channel.spice | top level wiring, included by the benches |
 | rtl/rx_cal.sv | calibration state machine |
 | rtl/rx_cal_cosim.sv | one-vector wrapper of rx_cal for ngspice d_cosim with Icarus |
@@ -137,12 +139,15 @@ make flow     # rx_cal placed and routed by the stock OpenROAD flow, and timed
 make check    # Python tests and signoff run on every configuration in signoff/
 ```
 
-signoff/baklava_rx.toml holds the whole channel with the tia extracted from its layout, and
-signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance). Planted faults
+signoff/baklava_rx.toml holds the whole channel with the tia extracted from its layout,
+signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance), and
+signoff/supply.toml the channel under a 20 mV supply disturbance with vdd fed through a package
+(rows of the project's own in signoff/supply.limits.toml). Planted faults
 (tests/faults/) are patches that signoff applies to a copy of the project: Rf drawn with five units
 (caught by transimpedance), the gate of Mz on the wrong node of its replica stack (caught by
 phase_margin and, in a second entry, by model_bandwidth), a via left out of the layout (lvs), and
-a search that drops its last decision (logic_bench). `make datasheet` writes the results table
+a search that drops its last decision (logic_bench), and the blocks fed from vdd past the
+supply filter (supply_threshold). `make datasheet` writes the results table
 and the curves of the datasheet from the run folders that `make check` leaves.
 
 `make sizing` prints the square-law fits and the predicted against the simulated operating point

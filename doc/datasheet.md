@@ -116,6 +116,20 @@ calibration draws end within 0.25 uA (`signoff run signoff/baklava_rx.toml`, mod
 noise per strobe, 54 to 71 nA rms from .noise of the preamp output up to 1 GHz, sets most of the
 spread of those draws.
 
+## Supply disturbance
+
+The bias, the amplifier, the trim DAC and the switch drivers run from an on-chip supply filter of
+101 ohm and 1 nF (pole near 1.6 MHz, 37 mV of drop at tt). Without it the amplifier output
+follows vdd above a few MHz while the taps are referred to vss. With vdd fed through 1 nH and
+0.5 ohm, a 20 mV dip of the board supply whose edges come 0 to 50 ns before a strobe moves the
+threshold by at most 0.052 uA at tt and 0.073 uA at ff_hot, against 1.37 uA at tt and 1.66 uA
+at ff_cold with the blocks fed from vdd itself (`signoff run signoff/supply.toml`, supply and its
+fault supply_filter_bypassed, tia extracted). The logic current is modelled as 0.72 pC drawn on
+each rising clk_logic edge, from the routed block's power report. Under dips from 50 ns before
+to 20 ns after the strobe the logic-clock delay moves by at most 0.47 ns, clk_logic keeps one
+edge for each strobe, and the decision leads it by at least 9.5 ns (ff_cold, supply_clock). The
+chip carries no decoupling on vdd itself.
+
 ## Model
 
 The model in baklava_rx/model.py solves the nodal equations of the amplifier at pd, n1, cc and
@@ -174,6 +188,8 @@ Liberty corner at a time.
 
 ![Residual offset of the model's calibration draws](plots/yield.png)
 
+![Supply to decision rejection, referred to the input, at the five corners](plots/supply_rejection.png)
+
 ## Open items
 
 Every row of the specification is met at every corner, and both configurations end in SIGNOFF
@@ -184,7 +200,7 @@ each after three recorded attempts of `make review` that leave it out of reach:
 |---|---|---|
 | Rz gm6 within 15 % over the corners | 7.2 (ff_hot) to 16.1 (ss_cold), 9.7 at tt (schematic) | the replica stack that would track does not fit in 1.62 V at -40 C |
 | 45 deg with the zero lost (Mz shorted) | 35.0 deg at ff_hot with twice the second-stage current (schematic) | the margin is set by the right-half-plane zero and the feedback zero, not by p2 alone, and more current exceeds the supply budget |
-| 50 deg at the sf skew, -40 C, 1.62 V, outside the sign-off corners | 38.2 deg (schematic), least 28.3 deg over 40 mismatch draws (extracted) | the replica sink leaves triode there, and the stack changes that free it starve Mz of overdrive |
+| 50 deg at the sf skew, -40 C, 1.62 V, outside the sign-off corners | 38.2 deg (schematic), 21.5 deg behind the supply filter (schematic), least 28.3 deg over 40 mismatch draws without the filter (extracted) | the replica sink leaves saturation there, the filter's 37 mV drop takes it further, and the stack changes that free it starve Mz of overdrive |
 
 The figures are from the recorded runs in the design review.
 
