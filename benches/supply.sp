@@ -102,7 +102,8 @@ echo "calibrated = $&calibrated"
 echo "gain_v_per_ua = $&gain_v_per_ua"
 echo "quiet_bounce_mv = $&quiet_bounce_mv"
 echo "bounce_mv = $&bounce_mv"
-if calibrated
+* a gain of the wrong sign would hide every shift
+if calibrated & (gain_v_per_ua gt 0.01)
   echo "threshold_shift_ua = $&shift_most"
 end
 

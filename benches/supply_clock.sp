@@ -107,7 +107,10 @@ echo "toggles = $&toggles"
 echo "logic_lag_ns = $&logic_lag_ns"
 echo "logic_lag_spread_ns = $&logic_lag_spread_ns"
 echo "decision_ns = $&decision_ns"
-echo "margin_ns = $&margin_ns"
+* the margin needs decisions to time
+if toggles ge 10
+  echo "margin_ns = $&margin_ns"
+end
 echo "extra_logic_edges = $&extra_logic_edges"
 .endc
 .end
