@@ -4,6 +4,11 @@ ambient: calibration with 3 uA of ambient photocurrent, recalibration after it r
 .include "$ROOT/benches/whole_channel.inc"
 .include "$ROOT/benches/step_grid.inc"
 
+* supply
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 100meg
+
 * recalibration
 * en falls for 100 ns at 1900 and 3700 ns, in emitter-off strobes, after the
 * ambient has risen.

@@ -30,16 +30,17 @@ vsel sel_in 0 0
 * The blocks are wired as in the channel's top level, and must follow it, with
 * vdac between pd and the DAC output so that the DAC's current, displacement
 * included, is read directly.
-xbias iref ib_tia ib_dac ib_pre ib_ref vdd 0 ib_dump bias
+xfilter vdd vdd_filtered 0 supply_filter
+xbias iref ib_tia ib_dac ib_pre ib_ref vdd_filtered 0 ib_dump bias
 xref zero threshold ib_ref vdd 0 ref_string
-xtia pd zero out out ib_tia vdd 0 tia
+xtia pd zero out out ib_tia vdd_filtered 0 tia
 vdac pd dac 0
-xdac dac t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac zero ib_dump vdd 0 trim_dac
+xdac dac t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac zero ib_dump vdd_filtered 0 trim_dac
 xmux zero threshold ref sel selb vdd 0 tap_mux
 xpre out ref outp outn ib_pre vdd 0 preamp
 xlatch outp outn clk_latch dec vdd 0 latch
 xdrv clk clk_latch clk_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in
-+ t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb sel selb dec dec_logic vdd 0 drivers
++ t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb sel selb dec dec_logic vdd 0 vdd_filtered drivers
 cwpd pd 0 20f
 cwout out 0 30f
 cwzero zero 0 20f

@@ -3,6 +3,11 @@ trip_calibration: calibration with a dark offset placed just below the trip of o
 .include "$ROOT/benches/whole_channel.inc"
 .include "$ROOT/benches/step_grid.inc"
 
+* supply
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 100meg
+
 * placed offset
 iinject pd 0 dc {inject}
 

@@ -3,6 +3,11 @@ window: detection window of a 50 ns pulse against its lead on the strobe, one am
 .include "$ROOT/benches/whole_channel.inc"
 .include "$ROOT/benches/step_grid.inc"
 
+* supply
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 100meg
+
 * band limit ahead of the latch, none unless a run sets it
 cband xdut.outp xdut.outn {band_cap}
 

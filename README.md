@@ -104,7 +104,8 @@ stand in [signoff/pending](signoff/pending) with their best figures, all from th
 not track 1/gm6 within 15 % (Rz gm6 from 7.2 to 16.1), the loop keeps only 31.9 to 46.4 deg with
 Mz shorted against the 45 deg aimed at (35.0 deg at best with twice the second-stage current),
 and at the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica runs out of headroom
-and the loop has 38.2 deg. The datasheet lists them under open items.
+and the loop has 38.2 deg, or 21.5 deg behind the supply filter (a hand run of the same deck). The
+datasheet lists them under open items.
 
 ## Blocks
 
@@ -119,6 +120,7 @@ and the loop has 38.2 deg. The datasheet lists them under open items.
 | circuits/preamp.spice | resistively loaded lvt NMOS pair, gain about 8 |
 | circuits/latch.spice | StrongARM comparator with integration capacitors and NAND SR latch |
 | circuits/drivers.spice | standard-cell switch drivers, latch clock buffer, logic-clock delay |
+| circuits/supply_filter.spice | 101 ohm and 1 nF filter that feeds the bias, tia, trim_dac and switch drivers |
 | circuits/rx_channel.spice | top level wiring, included by the benches |
 | rtl/rx_cal.sv | calibration state machine |
 | rtl/rx_cal_cosim.sv | one-vector wrapper of rx_cal for ngspice d_cosim with Icarus |
@@ -150,14 +152,17 @@ make decision_noise  # decision noise per strobe, with and without a band limit
 ```
 
 signoff/baklava_rx.toml holds the whole channel with the tia extracted from its layout, and
-signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance).
-signoff/trim_switching.toml holds rows of the project's own on the trim DAC's switching (glitch
-charge into pd and settling of out after each step), with limits of its own. Planted faults
-(tests/faults/) are patches that signoff applies to a copy of the project: Rf drawn with five units
-(caught by transimpedance), the gate of Mz on the wrong node of its replica stack (caught by
-phase_margin and, in a second entry, by model_bandwidth), a via left out of the layout (lvs), and
-a search that drops its last decision (logic_bench), and the DAC's dump switches back at vdd
-(trim_glitch_charge). `make datasheet` writes the results table
+signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance). Rows of the
+project's own beyond the specification, with limits of their own, are in signoff/ambient.toml
+(calibration under ambient light, recalibration and the trim range), signoff/supply.toml (the
+channel under a 20 mV supply disturbance with vdd fed through a package) and
+signoff/trim_switching.toml (glitch charge into pd and settling of out after each DAC step).
+Planted faults (tests/faults/) are patches that signoff applies to a copy of the project: Rf drawn
+with five units (caught by transimpedance), the gate of Mz on the wrong node of its replica stack
+(caught by phase_margin and, in a second entry, by model_bandwidth), a via left out of the layout
+(lvs), a search that drops its last decision (logic_bench), the blocks fed from vdd past the
+supply filter (supply_threshold) and the DAC's dump switches back at vdd (trim_glitch_charge).
+`make datasheet` writes the results table
 and the curves of the datasheet from the run folders that `make check` leaves.
 
 `make sizing` prints the square-law fits and the predicted against the simulated operating point
