@@ -481,8 +481,11 @@ bit 5's drain in the gap, as the bit joins pd, at about 20 mV, and trim_glitch m
        own noise uncorrelated, twice the main amplifier's density, so the noise at the decision
        grows by about 2.2 times (estimate), and a noise bench at out alone would not see it.
      - serious
-     - K2_FIX
-     - K2_RUN
+     - The replica was not adopted. At full current it raised the noise row to 23.1 nA at ff_hot,
+       105 C (a scratch copy of tia_noise with the replica as the reference, extracted), and the
+       supply filter of J3 took its place.
+     - noise at every corner with the filter, 17.15 to 17.66 nA (signoff sim of tia_noise,
+       extracted).
    * - K3
      - Taps decoupled partly to vdd can't follow out's supply gain, which spreads from 0.66 to
        0.85 V/V at 30 MHz over the corners and rises sixfold from 10 to 30 MHz. The best fixed
