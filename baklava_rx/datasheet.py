@@ -13,6 +13,7 @@ END = "<!-- end of results table -->"
 CONFIGURATIONS = [
     ("baklava_rx", "signoff run signoff/baklava_rx.toml"),
     ("tia", "signoff run signoff/tia.toml"),
+    ("threshold", "signoff run signoff/threshold.toml"),
 ]
 SOURCES = {
     ("baklava_rx", "model"): "model, parameters from block simulations with the tia extracted",
@@ -20,6 +21,7 @@ SOURCES = {
     ("baklava_rx", "flow"): "routed logic, OpenSTA at the Liberty corners",
     ("baklava_rx", None): "tia extracted, other blocks schematic",
     ("tia", None): "extracted layout of the tia alone",
+    ("threshold", None): "tia extracted, other blocks schematic",
 }
 
 

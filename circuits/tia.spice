@@ -104,6 +104,28 @@ xmzr_1 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.5
 xmzr_2 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmzr_3 rg rg rs rs sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* overload clamp
+* At ss and 1.62 V the body effect at pd lifts the clamp's turn-on close to the
+* ceiling of out, and the second stage would wind n1 down to vss. mas holds n1
+* within a threshold of out, so n1 has little to recover when the pulse ends.
+xmcf_0 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 diode units of 5/0.15 across rf, under 1 nA at 50 mV at ff_hot, 160 uA at 0.7 V at tt
+xmcf_1 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcf_2 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcf_3 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcf_4 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcf_5 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcf_6 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcf_7 fb fb pd vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_0 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 8 units the other way, so the clamp is symmetric
+xmcr_1 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_2 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_3 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_4 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_5 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_6 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmcr_7 pd pd fb vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmas out out n1 vss sky130_fd_pr__nfet_01v8_lvt w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ anti-saturation diode, out - n1 is -0.85 to 0.13 V in normal operation
+
 * feedback
 xrf0 pd rf1 vss sky130_fd_pr__res_high_po_1p41 l=3.19 $ 10 units of 1012 ohm, the string's unit
 xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po_1p41 l=3.19

@@ -343,3 +343,68 @@ In Icarus 13.0, ``$isunknown({trim, half, sel})`` returned 1 with every bit know
 test on a plain vector or on a concatenation of two one-bit signals worked. The logic testbench
 would have counted false failures. Both testbenches test the outputs with a reduction XOR or bit
 by bit instead.
+
+Overload leaves a 1 with no light
+---------------------------------
+
+A 200 uA, 50 ns pulse drove out to its ceiling (1.79 V at tt) and pulled pd to 0.02 V at tt and
+below vss at ss (-0.15 V at ss_cold, -0.21 V at ss_hot), so M1 and Mz were cut off and the second stage wound n1 down to
+vss. When the pulse ended, n1 took about 15 ns to return while out stayed at its ceiling, Rf
+charged pd to 1.21 V, and out rang through its dark level. The dark strobe 85 ns after the pulse
+decided 1 at tt and ff_hot (overload bench on the design as signed off, tia extracted). The tia
+now carries an overload clamp across Rf and an anti-saturation diode (below).
+
+Clamp diodes turn on near the ceiling of out
+--------------------------------------------
+
+The clamp was first two anti-parallel diode-connected nfet_01v8_lvt across Rf. Their bodies are
+at vss and their sources sit at pd, 0.8 to 1 V, so the body effect lifts the turn-on. A 5/0.15
+unit with its source at 0.95 V passes 20 uA at 0.70 V at tt and 0.79 V at ss_cold (a DC sweep of
+one device, not kept), while out has only about 0.6 V above pd at ss and 1.62 V. With 20 um a
+side, out sat at its ceiling through a 200 uA pulse, n1 fell to 0.13 V at ss_cold and 0.28 V at
+ss_hot, and out took 77 ns at ss_hot to return within 5 mV of its dark level (scratch copies of
+the overload bench with the devices added to the extracted tia, not kept). Width gains little,
+because each factor e of current costs only n kT/q. An nfet_01v8_lvt diode from out to n1 (mas)
+now holds n1 within a threshold of out, so the second stage keeps out just below its ceiling and
+n1 has little to recover. With 40 um a side and mas, out is back within 5 mV 54 ns after the
+pulse at ss_hot (signoff sim of overload in the threshold configuration, extracted).
+
+Clamp from vdd into pd
+----------------------
+
+A clamp that does not draw on the swing of out was tried: an nfet_01v8_lvt from vdd into pd, its
+gate set by a diode copy carrying 1 uA into the zero tap. It held pd 0.22 V below the zero tap at
+ss_hot, but out still reached its ceiling, because Rf returns only about 70 uA within that swing,
+n1 fell to 0.14 V and the recovery took 81 ns. It also put 1 uA into pd at dark (scratch copy of
+the overload bench at ss_hot, ideal 1 uA source). It was not adopted.
+
+PMOS switch driven from n1
+--------------------------
+
+A pfet_01v8_lvt from out to pd with its gate on n1, alone and with 2.5 kohm in series, turns on
+when the second stage saturates and kept out below its ceiling. n1 and pd oscillated near 50 MHz
+through the pulse, because the switch closes a second loop through n1 and pd that holds two
+integrators, and the recovery at ss_hot was 69 to 72 ns (scratch copies of the overload bench).
+It was not adopted.
+
+Overload bench and the pulse phase
+----------------------------------
+
+Before the clamp, a 200 uA pulse leading its strobe by 20 ns was followed at tt by a dark strobe
+that decided 0 (9.2 mV below the threshold tap), while the same pulse leading by 35 ns was
+followed by a 1 (4.7 mV above), because that strobe falls on the overshoot of the ringing
+(scratch runs of the overload bench, extracted). The bench therefore leads its pulses by 35 ns,
+and the recovery row holds the whole window: out must be back within 5 mV of its dark level 70
+ns after the pulse, when the next strobe comes for a pulse that leads by 20 ns. A band of 2 mV
+was tried first, but at ss_hot even a 50 uA pulse, which the loop follows without saturating,
+took 72 ns to settle that far. The first version of the bench also took the dark level 15 ns after
+a 2 uA pulse, 1.8 mV off, and its pulses now come in blocks of 500 ns.
+
+Shorted clamp dummies fail DRC
+------------------------------
+
+The first clamp row failed met1.2 in Magic (12 places) and m1.2 in KLayout (2) at its end
+dummies. At l=0.15 the drain and source via1 pads of a unit are 0.44 um apart, and a dummy has
+both on the vss track, so their m1 came closer than 0.14 um. The row procedure now joins the two
+pads of a shorted unit with m1 where the channel is that short. drc passes (signoff run of
+the tia configuration).

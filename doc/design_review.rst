@@ -360,6 +360,57 @@ OpenSTA runs of a minimal decision path (cases H1 to H3). No serious fault was f
        off until done.
      - None. The datasheet's pin table and operating conditions state the rule.
 
+Review of the signed-off channel
+--------------------------------
+
+The signed-off channel was read again for cases that no row of the specification reaches. The
+changed plan that answers them was read with the specification, the plan and single-device runs
+of the kit's models at hand, before any circuit changed, and the channel was changed after that
+reading. "threshold run" is ``signoff run signoff/threshold.toml``, whose rows are the project's
+own and which simulates the same netlists as the signoff run (tia extracted, other blocks
+schematic). Figures for the channel before a change come from the same bench run on the design
+as signed off.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 25 27
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - J2
+     - A 200 uA, 50 ns photocurrent pulse, as a near target or a retro-reflector gives, rails out
+       at 1.79 V and pulls pd to 0.02 V at tt (below vss at ss), which cuts M1 and Mz off and
+       winds n1 down to vss. When the pulse ends, pd overshoots to 1.21 V and out rings through
+       its dark level. The dark strobe 85 ns after the pulse decides 1 at tt and ff_hot, a 1 with
+       no light (out 4.7 and 43 mV above the threshold tap), and out takes 74 to 183 ns over the
+       corners to return within 5 mV of its dark level (threshold run's overload bench on the
+       design as signed off). Diode clamps across Rf alone, with their bodies at vss, turn on
+       close to the ceiling of out at ss and 1.62 V and leave the second stage saturated (design
+       notes).
+     - serious
+     - Eight nfet_01v8_lvt diodes of 5/0.15 each way across Rf, and one from out to n1 that holds
+       n1 within a threshold of out, so the second stage cannot wind n1 down to vss. The
+       clamp passes under 1 nA at 50 mV at ff_hot, so it does not conduct at the threshold. It
+       is drawn in the tia cell.
+     - overload_decisions and overload_recovery at every corner (threshold run): no wrong
+       decision, and out is back within 5 mV of its dark level 41 (tt), 63 (ss_cold), 54
+       (ss_hot), 43 (ff_cold) and 51 ns (ff_hot) after the worst pulse, against the 70 ns that a
+       pulse at the early end of the window leaves to the next strobe. Through the 200 uA pulse
+       the peak of out stays 0.07 to 0.52 V below vdd, and pd ends the pulse 0.24 V below the
+       zero tap at ss_cold and within 0.09 V of it elsewhere. At the pulse edge pd dips to 0.54
+       to 0.69 V before the clamp takes the current, and the gate drive of M1 falls to 0.35 to
+       0.45 V. The gate drive of Mz falls from 0.43 to 0.71 V at dark to 0.25 to 0.55 V, so at ss,
+       where out still comes within 0.08 V of vdd, the loop is held rather than linear. The
+       planted fault overload_clamp_missing, the clamp left out of the schematic and the layout,
+       fails overload_decisions. With the clamp drawn (signoff sim, extracted): transimpedance 78.62 to
+       81.44 dBohm, bandwidth at least 23.9 MHz (ss_hot) and 30.9 MHz at tt, phase margin at
+       least 55.5 deg (ff_hot), noise at most 18.0 nA (ff_hot, 105 C). At tt and ff_hot the
+       channel calibrates in 1.17 us and detects every pulse, the supply current is 0.566 mA at
+       tt, and the residual offset is 0.08 and 0.00 uA.
+
 Recorded runs
 -------------
 

@@ -18,6 +18,9 @@ set mzr_w        2
 set mz_l         0.35
 set rf_units     10
 set rf_l         3.19
+set clamp_units  8
+set clamp_w      5
+set clamp_l      0.15
 set cc_size      17
 set cf_size      15
 
@@ -145,6 +148,10 @@ proc row {kind cell w l pitch xleft ytop body units {center {}}} {
         place $cell $x $center
         via via1 [expr {$x - $sd}] $sd_y($drain)
         via via1 [expr {$x + $sd}] $sd_y($source)
+        # at short channels the pads of a shorted unit sit closer than the m1 spacing
+        if {$drain eq $source && $sd < 0.3} {
+            rect m1 [expr {$x - $sd}] [expr {$sd_y($drain) - 0.16}] [expr {$x + $sd}] [expr {$sd_y($drain) + 0.16}]
+        }
         rect m1 [expr {$x - 0.15}] [expr {$center + $gate_y}] [expr {$x + 0.15}] $gate_track($gate)
         # the unused bottom gate contact is below the m1 minimum area at l=0.35
         rect m1 [expr {$x - 0.155}] [expr {$center - $gate_y - 0.2}] [expr {$x + 0.155}] [expr {$center - $gate_y}]
@@ -189,12 +196,14 @@ units internal
 # unit devices
 set nfet sky130::sky130_fd_pr__nfet_01v8
 set pfet sky130::sky130_fd_pr__pfet_01v8_lvt
+set nfet_lvt sky130::sky130_fd_pr__nfet_01v8_lvt
 set pair_cell   [magic::gencell_makecell $nfet w $pair_w l $pair_l guard 0]
 set sink_cell   [magic::gencell_makecell $nfet w $sink_w l $sink_l guard 0]
 set mirror_cell [magic::gencell_makecell $pfet w $mirror_w l $mirror_l guard 0]
 set m6_cell     [magic::gencell_makecell $pfet w $m6_w l $m6_l guard 0]
 set mz_cell     [magic::gencell_makecell $pfet w $mz_w l $mz_l guard 0]
 set mzr_cell    [magic::gencell_makecell $pfet w $mzr_w l $mz_l guard 0]
+set clamp_cell  [magic::gencell_makecell $nfet_lvt w $clamp_w l $clamp_l guard 0]
 set rf_cell     [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 \
     l $rf_l nx [expr {$rf_units + 2}] guard 1 viagl 100 viagr 100]
 set cc_cell     [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $cc_size l $cc_size]
@@ -228,6 +237,11 @@ lassign [row n $sink_cell $sink_w $sink_l $nmos_pitch $rows_x [expr {$bottom - $
 # second-stage sink
 set units [concat {{vss vss vss}} [repeat {out ib vss} $m7_units] {{vss vss vss}}]
 lassign [row n $sink_cell $sink_w $sink_l $nmos_pitch $rows_x [expr {$bottom - $row_gap}] vss $units] center bottom
+
+# overload clamp, both directions interleaved, and the anti-saturation diode
+set clamp [lrange [centroid {fb fb pd} {pd pd fb} {} $clamp_units] 1 end-1]
+set units [concat {{vss vss vss}} $clamp {{out out n1}} {{vss vss vss}}]
+lassign [row n $clamp_cell $clamp_w $clamp_l $nmos_pitch $rows_x [expr {$bottom - $row_gap}] vss $units] center bottom
 
 # feedback resistor, units in series with a dummy at each end
 # pitch, pad and ring offsets are those of the kit's res_high_po_1p41 generator
@@ -290,7 +304,7 @@ foreach net $trunk_nets {
             [grid [expr {$x + 0.25}]]um [grid $y2]um
         label $net c metal3
         port make
-    } elseif {$net in {n1 cc rg rs}} {
+    } elseif {$net in {n1 cc rg rs tail}} {
         # labels without ports, so that the model's benches can reach these nets in the extracted cell
         box values [grid [expr {$x - 0.25}]]um [grid [expr {$y2 - 0.5}]]um \
             [grid [expr {$x + 0.25}]]um [grid $y2]um

@@ -104,8 +104,8 @@ and the loop has 38.2 deg. The datasheet lists them under open items.
 | File | Contents |
 |---|---|
 | circuits/bias.spice | NMOS diode for iref, degenerated NMOS mirror, cascoded PMOS sources of 10 uA to tia, trim_dac and preamp, cascoded sink for ref_string |
-| circuits/tia.spice | two-stage Miller op-amp, Mz nulling device and its replica stack, Rf of ten res_high_po_1p41 units, Cf and Cc of cap_mim_m3_1 |
-| layout/tia.tcl | Magic script that draws the tia cell with the kit's device generators: common-centroid input pair and mirror with end dummies, Rf units with end dummies, Mz beside its replica diode, guard rings |
+| circuits/tia.spice | two-stage Miller op-amp, Mz nulling device and its replica stack, Rf of ten res_high_po_1p41 units, Cf and Cc of cap_mim_m3_1, overload clamp of nfet_01v8_lvt diodes across Rf and an anti-saturation diode from out to n1 |
+| layout/tia.tcl | Magic script that draws the tia cell with the kit's device generators: common-centroid input pair and mirror with end dummies, Rf units with end dummies, Mz beside its replica diode, the clamp row, guard rings |
 | circuits/ref_string.spice | 100 uA filtered PMOS source, threshold and zero taps, M1 replica diode, 20 pF decoupling on zero |
 | circuits/trim_dac.spice | binary NMOS sinks of 1 to 32 units of 0.2 uA, half-unit cell, steering switches, fixed 6.4 uA cascoded PMOS source; written by circuits/trim_dac.py |
 | circuits/tap_mux.spice | two transmission gates selecting zero or threshold |
@@ -138,11 +138,14 @@ make check    # Python tests and signoff run on every configuration in signoff/
 ```
 
 signoff/baklava_rx.toml holds the whole channel with the tia extracted from its layout, and
-signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance). Planted faults
+signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedance).
+signoff/threshold.toml simulates the same netlists against rows of the project's own that go
+beyond the specification, such as the recovery from overload pulses. Planted faults
 (tests/faults/) are patches that signoff applies to a copy of the project: Rf drawn with five units
 (caught by transimpedance), the gate of Mz on the wrong node of its replica stack (caught by
-phase_margin and, in a second entry, by model_bandwidth), a via left out of the layout (lvs), and
-a search that drops its last decision (logic_bench). `make datasheet` writes the results table
+phase_margin and, in a second entry, by model_bandwidth), a via left out of the layout (lvs),
+a search that drops its last decision (logic_bench), and the overload clamp left out
+(overload_decisions). `make datasheet` writes the results table
 and the curves of the datasheet from the run folders that `make check` leaves.
 
 `make sizing` prints the square-law fits and the predicted against the simulated operating point

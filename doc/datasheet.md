@@ -66,6 +66,13 @@ therefore the pulse's lead on the strobe plus about 0.5 ns of comparator delay (
 45 ns lead at tt; `signoff run signoff/baklava_rx.toml`, channel, tia extracted). The channel bench
 applies pulses leading by 20, 35 and 45 ns and prints the worst.
 
+Pulses far above the threshold, from a near target or a retro-reflector, are held by a clamp of
+nfet_01v8_lvt diodes across Rf and by a diode from out to n1 that keeps the second stage out of
+saturation. After a 50, 100 or 200 uA pulse of 50 ns, out is back within 5 mV (0.5 uA at the
+input) of its dark level at most 63 ns after the pulse ends (41 ns at tt), so the next strobe
+decides 0 for any pulse in the window (`signoff run signoff/threshold.toml`, overload, tia
+extracted).
+
 ## Results
 
 Every transistor figure comes from a simulation in which the tia is extracted from its layout and
@@ -192,7 +199,8 @@ The figures are from the recorded runs in the design review.
 
 The tia cell (amplifier, feedback network and nulling device) is drawn by layout/tia.tcl with
 Magic's device generators: common-centroid input pair and mirror with dummies, Rf units with end
-dummies, Mz beside its four-unit replica, and guard rings. It covers 7952 um2 and carries 534 fF
-of extracted wiring capacitance (`signoff run signoff/tia.toml`).
+dummies, Mz beside its four-unit replica, a row with the overload clamp and the anti-saturation
+diode, and guard rings. It covers 9148 um2 and carries 617 fF of extracted wiring capacitance
+(`signoff run signoff/tia.toml`).
 
 ![tia layout](plots/tia_layout.png)
