@@ -18,11 +18,11 @@ set mzr_w        2
 set mz_l         0.35
 set rf_units     10
 set rf_l         3.19
+set cc_size      17
+set cf_size      15
 set clamp_units  8
 set clamp_w      5
 set clamp_l      0.15
-set cc_size      17
-set cf_size      15
 
 # floorplan, in um
 set mim_x       [expr {max($cc_size, $cf_size) / 2.0 + 1.5}]
