@@ -13,7 +13,10 @@ END = "<!-- end of results table -->"
 CONFIGURATIONS = [
     ("baklava_rx", "signoff run signoff/baklava_rx.toml"),
     ("tia", "signoff run signoff/tia.toml"),
+    ("threshold", "signoff run signoff/threshold.toml"),
+    ("ambient", "signoff run signoff/ambient.toml"),
     ("supply", "signoff run signoff/supply.toml"),
+    ("trim_switching", "signoff run signoff/trim_switching.toml"),
 ]
 SOURCES = {
     ("baklava_rx", "model"): "model, parameters from block simulations with the tia extracted",
@@ -21,8 +24,11 @@ SOURCES = {
     ("baklava_rx", "flow"): "routed logic, OpenSTA at the Liberty corners",
     ("baklava_rx", None): "tia extracted, other blocks schematic",
     ("tia", None): "extracted layout of the tia alone",
+    ("threshold", None): "tia extracted, other blocks schematic",
+    ("ambient", None): "tia extracted, other blocks schematic, co-simulated logic",
     ("supply", "supply_rejection"): "tia extracted, other blocks schematic, ac at the vdd pin",
     ("supply", None): "tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm",
+    ("trim_switching", None): "tia extracted, other blocks schematic",
 }
 
 

@@ -365,8 +365,12 @@ Review of the signed-off channel
 
 The signed-off channel was read as a designer would, from its netlists, benches and documents,
 with scratch decks at tt and ss_hot, and the supply and overload cases were rerun with the tia
-extracted before they were entered (cases J1 to J5). No limit was eased. "supply run" is ``signoff run signoff/supply.toml``, whose benches feed vdd
-through 1 nH and 0.5 ohm, with the tia extracted.
+extracted before they were entered (cases J1 to J5). No limit was eased. "threshold run",
+"supply run" and "ambient run" are ``signoff run`` of signoff/threshold.toml,
+signoff/supply.toml and signoff/ambient.toml. Their rows are the project's own, and they simulate
+the same netlists as the signoff run (tia extracted, other blocks schematic), the supply run with
+vdd fed through 1 nH and 0.5 ohm. Figures for the channel before a change come from the same
+bench run on the design as signed off.
 
 .. list-table::
    :header-rows: 1
@@ -388,6 +392,36 @@ through 1 nH and 0.5 ohm, with the tia extracted.
        rising clk edge to 2.5 ns after it, so the step is 20 ps or less through each
        regeneration window. The latch keeps its output buffers (design notes).
      - J1_RESULT
+   * - J2
+     - A 200 uA, 50 ns photocurrent pulse, as a near target or a retro-reflector gives, rails out
+       at 1.79 V and pulls pd to 0.02 V at tt (below vss at ss), which cuts M1 and Mz off and
+       winds n1 down to vss. When the pulse ends, pd overshoots to 1.21 V and out rings through
+       its dark level. The dark strobe 85 ns after the pulse decides 1 at tt and ff_hot, a 1 with
+       no light (out 4.7 and 43 mV above the threshold tap), and out takes 74 to 183 ns over the
+       corners to return within 5 mV of its dark level (threshold run's overload bench on the
+       design as signed off). Diode clamps across Rf alone, with their bodies at vss, turn on
+       close to the ceiling of out at ss and 1.62 V and leave the second stage saturated (design
+       notes).
+     - serious
+     - Eight nfet_01v8_lvt diodes of 5/0.15 each way across Rf, and one from out to n1 that holds
+       n1 within a threshold of out, so the second stage cannot wind n1 down to vss. The
+       clamp passes under 1 nA at 50 mV at ff_hot, so it does not conduct at the threshold. It
+       is drawn in the tia cell.
+     - overload_decisions and overload_recovery at every corner (threshold run): no wrong
+       decision, and out is back within 5 mV of its dark level 41 (tt), 63 (ss_cold), 54
+       (ss_hot), 43 (ff_cold) and 51 ns (ff_hot) after the worst pulse, against the 70 ns that a
+       pulse at the early end of the window leaves to the next strobe. Through the 200 uA pulse
+       the peak of out stays 0.07 to 0.52 V below vdd, and pd ends the pulse 0.24 V below the
+       zero tap at ss_cold and within 0.09 V of it elsewhere. At the pulse edge pd dips to 0.54
+       to 0.69 V before the clamp takes the current, and the gate drive of M1 falls to 0.35 to
+       0.45 V. The gate drive of Mz falls from 0.43 to 0.71 V at dark to 0.25 to 0.55 V, so at ss,
+       where out still comes within 0.08 V of vdd, the loop is held rather than linear. The
+       planted fault overload_clamp_missing, the clamp left out of the schematic and the layout,
+       fails overload_decisions. With the clamp drawn (signoff sim, extracted): transimpedance 78.62 to
+       81.44 dBohm, bandwidth at least 23.9 MHz (ss_hot) and 30.9 MHz at tt, phase margin at
+       least 55.5 deg (ff_hot), noise at most 18.0 nA (ff_hot, 105 C). At tt and ff_hot the
+       channel calibrates in 1.17 us and detects every pulse, the supply current is 0.566 mA at
+       tt, and the residual offset is 0.08 and 0.00 uA.
    * - J3
      - Above a few MHz Cc and Mz tie the gate of M6 to its drain, so out follows vdd while the
        taps are referred to vss. out - ref moves 0.13 V/V at 10 MHz and 0.66 to 0.85 V/V at
@@ -422,7 +456,7 @@ through 1 nH and 0.5 ohm, with the tia extracted.
        an emitter-off strobe that decides 1. A new output, trim_limit, is 1 when the search ends
        at code 0 or 63. The datasheet gives the rule and the behaviour past the trim range.
      - ambient_function, ambient_seen, trim_limit_in_range, trim_limit_past_range and
-       past_range_det at every corner (signoff run of signoff/ambient.toml, tia extracted).
+       past_range_det at every corner (ambient run, tia extracted).
        Threshold at 105 C (tt, 1.8 V) 0.86 uA with the codes found at -40 C and 27 C, 1.06 uA
        after recalibration at 105 C (make drift, schematic). rx_cal's bench and reset test
        check trim_limit (logic_bench, logic_reset), and the flow routes it (flow rows).
