@@ -4,6 +4,12 @@ overload: whole receiver with the calibration logic co-simulated, 50, 100 and 20
 .csparam lead={lead}
 .csparam band={band}
 .include "$ROOT/benches/whole_channel.inc"
+.include "$ROOT/benches/step_grid.inc"
+
+* supply
+vsupply vdd 0 {vdd}
+iref vdd iref 10u
+rref vdd iref 100meg
 
 * pulses
 * Calibration ends near 1260 ns. The overload pulses lead the strobes at 1450,

@@ -20,11 +20,11 @@ build_deck() {
             sed "s#build/rx_cal_cosim.vvp#$root/build/rx_cal_cosim.vvp#" |
             awk -v step="$step" '
                 # Breakpoints closer than minbreak are merged. Its default scales with the
-                # maximum step, and at 5 ps an event of the logic bridges landed a step of
-                # 6e-24 s that ngspice rejected as too small, so the reference keeps the
-                # value of the bounded run, 5e-5 of its 0.5 ns step.
+                # maximum step, and at 5 ps an event of the logic bridges at a logic-clock
+                # edge left a step of 6e-24 s that ngspice rejected as too small. 10 fs
+                # let the run through, where 25 fs did not; the cause was not found.
                 /^\.control/ && step == "reference" {
-                    print ".option minbreak=2.5e-14"
+                    print ".option minbreak=1e-14"
                 }
                 /^tran / {
                     print "save v(clk) v(xdut.dec)"
