@@ -23,13 +23,27 @@ check: build test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each on its share of the cores, and
+# their reports follow one another once all have ended.
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: build gds
+	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		case $$name in baklava_rx) jobs=5;; supply) jobs=3;; threshold|ambient) jobs=2;; *) jobs=1;; esac; \
+		{ started=$$(date +%s); \
+		  signoff run -j $$jobs $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
+		  echo $$(( $$(date +%s) - started )) > $(SIGNOFF_LOGS)/$$name.time; } & \
+	done; wait
+	@failed=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		started=$$(date +%s); \
-		signoff run $$config || exit 1; \
-		echo "$$config: $$(( $$(date +%s) - started )) s"; \
-	done
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		echo "$$config: $$(cat $(SIGNOFF_LOGS)/$$name.time) s"; \
+		[ "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 ] || failed=1; \
+	done; exit $$failed
 
 # results table and curves, from the run folders that make signoff leaves
 datasheet:
