@@ -7,6 +7,7 @@ tia_ac: closed-loop transimpedance from the photodiode node with the preamp and 
 .include "circuits/preamp.spice"
 .include "circuits/latch.spice"
 .include "circuits/drivers.spice"
+.include "circuits/supply_filter.spice"
 .include "circuits/rx_channel.spice"
 .option num_threads=1
 
