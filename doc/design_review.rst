@@ -508,8 +508,14 @@ bit 5's drain in the gap, as the bit joins pd, at about 20 mV, and trim_glitch m
        first, so the amplifier saturates again, and a W large enough would add tens of fF across
        Rf.
      - serious
-     - K1_FIX
-     - K1_RUN
+     - The clamp stays across Rf, eight diodes of 5/0.15 each way, and a ninth diode from out to
+       n1 keeps the second stage from winding n1 down to vss. Where out still nears its ceiling
+       (ss), the loop is held through the pulse rather than linear, and recovers within the
+       overload rows (J2).
+     - overload_decisions and overload_recovery at every corner, with the peak of out, the least
+       level of pd and the gate drives of M1 and Mz printed (threshold run, extracted). With the
+       clamp drawn the bandwidth is at least 23.9 MHz (ss_hot) and the noise at most 18.0 nA
+       (signoff sim, extracted).
    * - K2
      - A replica of the tia at a quarter of its current as the comparator reference adds its
        own noise uncorrelated, twice the main amplifier's density, so the noise at the decision
