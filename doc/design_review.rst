@@ -398,7 +398,9 @@ as signed off.
      - overload_decisions and overload_recovery at every corner (threshold run): no wrong
        decision, and out is back within 5 mV of its dark level 41 (tt), 63 (ss_cold), 54
        (ss_hot), 43 (ff_cold) and 51 ns (ff_hot) after the worst pulse, against the 70 ns that a
-       pulse at the early end of the window leaves to the next strobe. Through the 200 uA pulse
+       pulse at the early end of the window leaves to the next strobe. With the pulses leading
+       by 20 or 45 ns instead of 35 ns, no decision is wrong at any corner (signoff sim of
+       overload with lead=20n and lead=45n). Through the 200 uA pulse
        the peak of out stays 0.07 to 0.52 V below vdd, and pd ends the pulse 0.24 V below the
        zero tap at ss_cold and within 0.09 V of it elsewhere. At the pulse edge pd dips to 0.54
        to 0.69 V before the clamp takes the current, and the gate drive of M1 falls to 0.35 to
