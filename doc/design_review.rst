@@ -400,15 +400,15 @@ as signed off.
        (ss_hot), 43 (ff_cold) and 51 ns (ff_hot) after the worst pulse, against the 70 ns that a
        pulse at the early end of the window leaves to the next strobe. With the pulses leading
        by 20 or 45 ns instead of 35 ns, no decision is wrong at any corner (signoff sim of
-       overload with lead=20n and lead=45n). Through the 200 uA pulse
-       the peak of out stays 0.07 to 0.52 V below vdd, and pd ends the pulse 0.24 V below the
-       zero tap at ss_cold and within 0.09 V of it elsewhere. At the pulse edge pd dips to 0.54
-       to 0.69 V before the clamp takes the current, and the gate drive of M1 falls to 0.35 to
-       0.45 V. The gate drive of Mz falls from 0.43 to 0.71 V at dark to 0.25 to 0.55 V, so at ss,
-       where out still comes within 0.08 V of vdd, the loop is held rather than linear. The
-       planted fault overload_clamp_missing, the clamp left out of the schematic and the layout,
-       fails overload_decisions. With the clamp drawn (signoff sim, extracted): transimpedance 78.62 to
-       81.44 dBohm, bandwidth at least 23.9 MHz (ss_hot) and 30.9 MHz at tt, phase margin at
+       overload with lead=20n and lead=45n). Through the 200 uA pulse the peak of out stays 0.07
+       to 0.52 V below vdd, and pd ends the pulse 0.24 V below the zero tap at ss_cold and within
+       0.09 V of it elsewhere. At the pulse edge pd dips to 0.54 to 0.69 V before the clamp takes
+       the current, and the gate drive of M1 falls to 0.35 to 0.45 V. The gate drive of Mz falls
+       from 0.43 to 0.71 V at dark to 0.25 to 0.55 V, so at ss, where out still comes within
+       0.08 V of vdd, the loop is held rather than linear. The planted fault
+       overload_clamp_missing, the clamp left out of the schematic and the layout, fails
+       overload_decisions. With the clamp drawn (signoff sim, extracted): transimpedance 78.62
+       to 81.44 dBohm, bandwidth at least 23.9 MHz (ss_hot) and 30.9 MHz at tt, phase margin at
        least 55.5 deg (ff_hot), noise at most 18.0 nA (ff_hot, 105 C). At tt and ff_hot the
        channel calibrates in 1.17 us and detects every pulse, the supply current is 0.566 mA at
        tt, and the residual offset is 0.08 and 0.00 uA.
