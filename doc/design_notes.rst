@@ -348,11 +348,12 @@ Overload leaves a 1 with no light
 ---------------------------------
 
 A 200 uA, 50 ns pulse drove out to its ceiling (1.79 V at tt) and pulled pd to 0.02 V at tt and
-below vss at ss (-0.15 V at ss_cold, -0.21 V at ss_hot), so M1 and Mz were cut off and the second stage wound n1 down to
-vss. When the pulse ended, n1 took about 15 ns to return while out stayed at its ceiling, Rf
-charged pd to 1.21 V, and out rang through its dark level. The dark strobe 85 ns after the pulse
-decided 1 at tt and ff_hot (overload bench on the design as signed off, tia extracted). The tia
-now carries an overload clamp across Rf and an anti-saturation diode (below).
+below vss at ss (-0.15 V at ss_cold, -0.21 V at ss_hot), so M1 and Mz were cut off and the
+second stage wound n1 down to vss. When the pulse ended, n1 took about 25 ns to return while out
+stayed at its ceiling, Rf charged pd to 1.21 V, and out rang through its dark level. The dark
+strobe 85 ns after the pulse decided 1 at tt and ff_hot (signoff sim of overload on the design as
+signed off, tia extracted). The tia now carries an overload clamp across Rf and an
+anti-saturation diode (below).
 
 Clamp diodes turn on near the ceiling of out
 --------------------------------------------
