@@ -366,10 +366,9 @@ side, out sat at its ceiling through a 200 uA pulse, n1 fell to 0.13 V at ss_col
 ss_hot, and out took 77 ns at ss_hot to return within 5 mV of its dark level (scratch copies of
 the overload bench with the devices added to the extracted tia, not kept). Width gains little,
 because each factor e of width lowers the turn-on by only n kT/q. An nfet_01v8_lvt diode from out
-to n1 (mas)
-now holds n1 within a threshold of out, so the second stage keeps out just below its ceiling and
-n1 has little to recover. With 40 um a side and mas, out is back within 5 mV 54 ns after the
-pulse at ss_hot (signoff sim of overload in the threshold configuration, extracted).
+to n1 (mas) now holds n1 within a threshold of out, so the second stage keeps out just below its
+ceiling and n1 has little to recover. With 40 um a side and mas, out is back within 5 mV 54 ns
+after the pulse at ss_hot (signoff sim of overload in the threshold configuration, extracted).
 
 Clamp from vdd into pd
 ----------------------
