@@ -496,11 +496,12 @@ Overload leaves a 1 with no light
 ---------------------------------
 
 A 200 uA, 50 ns pulse drove out to its ceiling (1.79 V at tt) and pulled pd to 0.02 V at tt and
-below vss at ss (-0.15 V at ss_cold, -0.21 V at ss_hot), so M1 and Mz were cut off and the second stage wound n1 down to
-vss. When the pulse ended, n1 took about 15 ns to return while out stayed at its ceiling, Rf
-charged pd to 1.21 V, and out rang through its dark level. The dark strobe 85 ns after the pulse
-decided 1 at tt and ff_hot (overload bench on the design as signed off, tia extracted). The tia
-now carries an overload clamp across Rf and an anti-saturation diode (below).
+below vss at ss (-0.15 V at ss_cold, -0.21 V at ss_hot), so M1 and Mz were cut off and the
+second stage wound n1 down to vss. When the pulse ended, n1 took about 25 ns to return while out
+stayed at its ceiling, Rf charged pd to 1.21 V, and out rang through its dark level. The dark
+strobe 85 ns after the pulse decided 1 at tt and ff_hot (signoff sim of overload on the design as
+signed off, tia extracted). The tia now carries an overload clamp across Rf and an
+anti-saturation diode (below).
 
 Clamp diodes turn on near the ceiling of out
 --------------------------------------------
@@ -512,10 +513,10 @@ one device, not kept), while out has only about 0.6 V above pd at ss and 1.62 V.
 side, out sat at its ceiling through a 200 uA pulse, n1 fell to 0.13 V at ss_cold and 0.28 V at
 ss_hot, and out took 77 ns at ss_hot to return within 5 mV of its dark level (scratch copies of
 the overload bench with the devices added to the extracted tia, not kept). Width gains little,
-because each factor e of current costs only n kT/q. An nfet_01v8_lvt diode from out to n1 (mas)
-now holds n1 within a threshold of out, so the second stage keeps out just below its ceiling and
-n1 has little to recover. With 40 um a side and mas, out is back within 5 mV 54 ns after the
-pulse at ss_hot (signoff sim of overload in the threshold configuration, extracted).
+because each factor e of width lowers the turn-on by only n kT/q. An nfet_01v8_lvt diode from out
+to n1 (mas) now holds n1 within a threshold of out, so the second stage keeps out just below its
+ceiling and n1 has little to recover. With 40 um a side and mas, out is back within 5 mV 54 ns
+after the pulse at ss_hot (signoff sim of overload in the threshold configuration, extracted).
 
 Clamp from vdd into pd
 ----------------------
