@@ -5,9 +5,10 @@ latch_history: preamp and latch alone, the input changing sign 49 ns before ever
 vsupply vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 100meg
-xbias iref ib_tia ib_dac ib_pre ib_ref vdd 0 bias
+xbias iref ib_tia ib_dac ib_pre ib_ref vdd 0 ib_dump bias
 rload_tia ib_tia 0 50k
 rload_dac ib_dac 0 50k
+rload_dump ib_dump 0 50k
 rload_ref vdd ib_ref 50k
 
 * input about the zero tap level
