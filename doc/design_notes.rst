@@ -360,6 +360,20 @@ compares every decision. The model's first comparator deck, whose strobed decisi
 erratic from a continuous ramp (above), ran with a 0.2 ns step and may have met the same cause.
 It was not rerun.
 
+Reference runs at a 5 ps step
+-----------------------------
+
+The first reference runs of ``make reference`` stopped with "timestep too small" (a step of
+6e-24 s): the channel runs at the logic-clock edge of the fourth search bit, and the offset runs
+at the rising clk edge where the step grid's first corner fell on the clock's own corner. With a
+5 ps maximum step ngspice merges breakpoints only within 0.25 fs, so two sources' breakpoints at
+one time, or an event of the logic bridges, could leave such a step. The grid's corners now sit
+25 ps off those of clk, and the reference decks merge breakpoints within 10 fs (a trial with 10 fs
+passed the point where the default and 25 fs had stopped; the cause at the logic-clock edge was
+not found). The offset reference runs were also killed for memory, because the offset bench saved
+every node at 1.1 million time points (about 10 GB each). The bench now saves the nodes that it
+measures.
+
 Latch buffers after the step bound
 ----------------------------------
 

@@ -39,7 +39,7 @@ over process, supply and temperature.
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
 | en | input | low at power-up, and low holds the logic in reset; a rising edge starts calibration, at least 10 us after vdd and iref are valid and with dark input; taken low for 100 ns and high again to recalibrate (see below) |
-| det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
+| det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done; the comparator decides 0.4 to 1.0 ns after the rising clk edge and det follows on clk_logic |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
 | trim_limit | output | 1 from done when the search ended at code 0 or 63, so the offset with the ambient current lies past an end of the +-6.4 uA trim range or within one LSB inside it; cleared by en low |

@@ -16,7 +16,7 @@ resistor is a triode PMOS biased from a replica of the second stage.
 | pd | analog input | photodiode cathode; photocurrent drawn out of pd raises the amplifier output |
 | clk | input | 10 MHz clock, 50 % duty; each rising edge is a strobe |
 | en | input | low at power-up and whenever the logic is to be held in reset; a rising edge starts calibration, which must see dark input; taken low for 100 ns and high again to recalibrate |
-| det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done |
+| det | output | decision of the last strobe, 1 when the input exceeds 1 uA, valid after done; the comparator decides 0.4 to 1.0 ns after the rising clk edge and det follows on clk_logic |
 | done | output | calibration complete |
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
 | trim_limit | output | 1 from done when the search ended at code 0 or 63 (offset and ambient current past an end of the trim range, or within one LSB inside it); cleared by en low |
