@@ -370,7 +370,9 @@ at the rising clk edge where the step grid's first corner fell on the clock's ow
 one time, or an event of the logic bridges, could leave such a step. The grid's corners now sit
 25 ps off those of clk, and the reference decks merge breakpoints within 10 fs (a trial with 10 fs
 passed the point where the default and 25 fs had stopped; the cause at the logic-clock edge was
-not found). The offset reference runs were also killed for memory, because the offset bench saved
+not found). With the final circuit the channel runs still stopped there at 5 ps, and ran through
+with the maximum step set to 4.9993 ps, which keeps the time points off the 1 ps grid of the
+co-simulated logic's events. That the grid is the cause is a guess that fits, not a finding. The offset reference runs were also killed for memory, because the offset bench saved
 every node at 1.1 million time points (about 10 GB each). The bench now saves the nodes that it
 measures.
 

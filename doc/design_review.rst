@@ -391,7 +391,15 @@ bench run on the design as signed off.
      - Every clocked deck includes the step grid, breakpoints 50 ps apart from the start of each
        rising clk edge to 2.5 ns after it, so the step is 20 ps or less through each
        regeneration window. The latch keeps its output buffers (design notes).
-     - J1_RESULT
+     - ``make reference`` (tia extracted) runs channel and offset at tt and ff_hot as they stand
+       and with a 5 ps maximum step. The bounded channel runs took 263 s (tt) and 350 s (ff_hot)
+       beside other runs. The 5 ps runs stopped at 0.96 us with a time step too small at a
+       logic-clock edge (design notes). The same channel decks with the maximum step set by hand
+       to 4.9993 ps ran through in 3564 and 3582 s, and all 30 decisions, the trim codes (31 and
+       30), misses (0) and function (1) equal the bounded runs at tt and ff_hot. The offset
+       bench has not been compared (pending, decision_reference). With the buffers taken out,
+       the latch repeats 19 of 19 decisions at 0.1 mV, at the bound and at 5 ps alike (make
+       latch_history, schematic).
    * - J2
      - A 200 uA, 50 ns photocurrent pulse, as a near target or a retro-reflector gives, rails out
        at 1.79 V and pulls pd to 0.02 V at tt (below vss at ss), which cuts M1 and Mz off and
@@ -551,7 +559,8 @@ bit 5's drain in the gap, as the bit joins pd, at about 20 mV, and trim_glitch m
 Recorded runs
 -------------
 
-``make review`` runs the decks below with ngspice at the corners named, from the schematic of
+The figures of ``make review`` below predate the overload clamp, the supply filter and the trim
+DAC's dump buffer, and were not rerun with them. ``make review`` runs the decks below with ngspice at the corners named, from the schematic of
 every block with the tia's wire estimates. The corners are those of the sign-off and the crossings
 ss_cold_res_low (ss, -40 C, 1.62 V, res and cap low), ff_hot_vdd_low (ff, 105 C, 1.62 V, low),
 sf_cold (slow PMOS and fast NMOS, -40 C, 1.62 V, high), sf_cold_res_nom (the same with nominal
@@ -641,3 +650,26 @@ and slow NMOS, -40 C, 1.62 V, high). ``make mismatch`` runs the extracted loop o
      - logic-clock delay 14.4, 22.0, 20.8, 9.9, 11.0, 8.9 and 22.9 ns; decision 0.59, 1.00,
        1.01, 0.37, 0.44, 0.41 and 0.90 ns; least margin 8.5 ns (sf_cold_vdd_high) against the
        2.4 ns that the logic's constraint keeps
+   * - drift (make drift: trip_calibration at -40 C, 27 C and 105 C, then held_code at 105 C
+       with each code held on the threshold tap and a photocurrent ramp of 0.02 uA a strobe)
+     - tt_cold, tt, tt_hot (tt devices, 1.8 V, at -40, 27 and 105 C)
+     - codes 31, 31 and 30; threshold at 105 C 0.86 uA with the codes found at -40 C and 27 C
+       (error -0.14 uA) and 1.06 uA with the code found at 105 C (+0.06 uA)
+   * - window (make window: after calibration, 50 ns pulses leading their strobes by 70 ns down
+       to 2.5 ns in steps of 2.5 ns)
+     - tt, ss_hot
+     - leads detected 10 to 52.5 and 12.5 to 55 ns at 1.5 uA, 7.5 to 55 and 10 to 57.5 ns at
+       2 uA, 5 to 57.5 and 7.5 to 60 ns at 4 uA, 5 to 60 and 5 to 65 ns at 10 uA, each range
+       without a gap
+   * - latch_history (make latch_history: preamp and latch alone, the input changing sign
+       before every strobe, with the step bound and with a 5 ps maximum step)
+     - tt
+     - with the output buffers 0 of 19 decisions repeat the last one at 0.1 and 1 mV; wired
+       straight to the NANDs 19 of 19 repeat at 0.1 mV and 0 at 1 mV, at both steps
+   * - decision_noise (make decision_noise: noise at the latch input referred to pd, to 20 MHz,
+       100 MHz and 1 GHz, with 0, 100 and 300 fF across the preamp outputs, and logic_clock
+       with the same capacitor)
+     - tt, ss_hot, ff_hot
+     - to 1 GHz 60.9, 56.4 and 73.8 nA without, 35.8, 33.0 and 49.0 nA with 100 fF, 23.0, 21.5
+       and 32.9 nA with 300 fF; decision 0.58, 1.00 and 0.44 ns after the clk edge in every
+       case; with 300 fF the 2 uA window at tt is 12.5 to 60 ns

@@ -44,7 +44,8 @@ over process, supply and temperature.
 | trim[5:0] | output | calibration code, for test; 0 or 63 means the search ended at the DAC limit |
 | trim_limit | output | 1 from done when the search ended at code 0 or 63, so the offset with the ambient current lies past an end of the +-6.4 uA trim range or within one LSB inside it; cleared by en low |
 
-A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. An
+A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge, a
+window that widens with the pulse's amplitude (the datasheet gives it for 1.5 to 10 uA). An
 edge closer to the strobe leaves the amplifier unsettled, and a later one leaves the pulse ended
 before the strobe. The logic registers each decision on clk_logic, 9.9 to 22 ns after the rising clk edge over
 the corners (14.4 ns at tt; make review, logic_clock, schematic), and det follows one strobe later.
@@ -69,25 +70,25 @@ From `signoff run signoff/baklava_rx.toml`:
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
 | transimpedance: transimpedance at DC, photodiode node to amplifier output | 78 to 82 dBohm | 80.1 | 81.4 (ss_hot) | dBohm | tia extracted, other blocks schematic |
-| bandwidth: -3 dB bandwidth with the 1.5 pF photodiode and the comparator load | at least 20 MHz | 32.9 | 25.3 (ss_hot) | MHz | tia extracted, other blocks schematic |
-| bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 32.9 | 32.9 (tt) | MHz | tia extracted, other blocks schematic |
-| phase_margin: phase margin of the transimpedance loop | at least 50 deg | 70.5 | 53.7 (ff_hot) | deg | tia extracted, other blocks schematic |
-| noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.3 | 17.7 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
+| bandwidth: -3 dB bandwidth with the 1.5 pF photodiode and the comparator load | at least 20 MHz | 30.8 | 23.7 (ss_cold) | MHz | tia extracted, other blocks schematic |
+| bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 30.8 | 30.8 (tt) | MHz | tia extracted, other blocks schematic |
+| phase_margin: phase margin of the transimpedance loop | at least 50 deg | 72.6 | 55.6 (ff_hot) | deg | tia extracted, other blocks schematic |
+| noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.7 | 18 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
 | residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.08 | 0.1 (ss_cold) | uA | tia extracted, other blocks schematic |
-| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.1 (tt sample 2) | uA | tia extracted, other blocks schematic |
-| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0303 | -0.275 (ff_hot) to 0.0525 (ss_cold) | uA | tia extracted, other blocks schematic |
+| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.08 (tt sample 1) | uA | tia extracted, other blocks schematic |
+| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0334 | -0.268 (ff_hot) to 0.0555 (ss_cold) | uA | tia extracted, other blocks schematic |
 | offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.255 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
 | calibration_time: from enable rising to the done flag, whole channel with the logic co-simulated | at most 1.5 us | 1.16 | 1.17 (ss_cold) | us | tia extracted, other blocks schematic |
-| supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.566 | 0.566 (tt) | mA | tia extracted, other blocks schematic |
+| supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.582 | 0.582 (tt) | mA | tia extracted, other blocks schematic |
 | function_typical: 1 when the channel calibrates, detects a 2 uA 50 ns pulse and makes no decision on dark input | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | function: function_typical at every corner | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | detection_delay: from the input pulse edge to the comparator decision, printed only | printed only | 45.5 | 45.3 (ff_cold) to 45.9 (ss_hot) | ns | tia extracted, other blocks schematic |
-| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 1.35 | 2.46 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
-| calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 99.4 | 99.4 (tt) | % | model, parameters from block simulations with the tia extracted |
+| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 4.43 | 5.02 (ff_cold) | % | model, parameters from block simulations with the tia extracted |
+| calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 100 | 99.2 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
 | logic_bench: logic bench | at most 0 |  | 0 (one run) |  | RTL in Icarus |
 | logic_reset: outputs that are unknown after reset in Icarus | at most 0 |  | 0 (one run) |  | RTL in Icarus |
-| flow_slack_slow: worst setup or hold slack at the slow Liberty corner after routing | at least 0 ns |  | 0.706 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
-| flow_slack_fast: worst setup or hold slack at the fast Liberty corner after routing | at least 0 ns |  | 0.211 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
+| flow_slack_slow: worst setup or hold slack at the slow Liberty corner after routing | at least 0 ns |  | 0.707 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
+| flow_slack_fast: worst setup or hold slack at the fast Liberty corner after routing | at least 0 ns |  | 0.212 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
 | flow_violations: detailed-routing violations in the routed logic | at most 0 |  | 0 (one run) |  | routed logic, OpenSTA at the Liberty corners |
 
 From `signoff run signoff/tia.toml`:
@@ -95,17 +96,53 @@ From `signoff run signoff/tia.toml`:
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
 | transimpedance: transimpedance at DC of the drawn amplifier with its feedback network and nulling device, photodiode node to output, extracted | 78 to 82 dBohm | 80.1 | 81.4 (ss_hot) | dBohm | extracted layout of the tia alone |
+
+From `signoff run signoff/threshold.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| overload_decisions: wrong decisions around 50, 100 and 200 uA pulses of 50 ns leading their strobes by 35 ns: that strobe decides 1, the next two dark strobes 0 and a following 2 uA pulse 1 | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic |
+| overload_recovery: from the end of a 50, 100 or 200 uA pulse until out stays within 5 mV (0.5 uA) of its dark level, worst of the three, against the 70 ns that a pulse leading by 20 ns leaves to the next strobe | at most 70 ns | 41.4 | 66 (ss_cold) | ns | tia extracted, other blocks schematic |
+
+From `signoff run signoff/ambient.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| ambient_function: wrong decisions with 3 and 5 uA of ambient photocurrent, after calibration and recalibration: dark strobes 0, 2 uA pulses 1 | at most 0 decisions | 0 | 0 (tt) | decisions | tia extracted, other blocks schematic, co-simulated logic |
+| trim_limit_in_range: trim_limit raised after a calibration with 3 or 5 uA of ambient, inside the trim range | at most 0 flags | 0 | 0 (tt) | flags | tia extracted, other blocks schematic, co-simulated logic |
+| trim_limit_past_range: trim_limit raised after a calibration with 8 uA of ambient, past the trim range | at least 1 flag | 1 | 1 (tt) | flag | tia extracted, other blocks schematic, co-simulated logic |
+| past_range_det: dark strobes that decide 1 with 8 uA of ambient past the trim range, so that an emitter-off strobe shows it | at least 2 decisions | 2 | 2 (tt) | decisions | tia extracted, other blocks schematic, co-simulated logic |
+| ambient_seen: an emitter-off strobe decides 1 once the ambient rises by 2 uA after calibration, the event on which the host recalibrates | at least 1 decision | 1 | 1 (tt) | decision | tia extracted, other blocks schematic, co-simulated logic |
+
+From `signoff run signoff/supply.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| supply_rejection: input-referred shift of the decision per volt of vdd at 30 MHz, threshold tap selected, printed only | printed only |  | 4.94 (ss_cold) to 6.81 (ff_hot) | uA/V | tia extracted, other blocks schematic, ac at the vdd pin |
+| supply_threshold: largest input-referred threshold shift at a strobe under a 20 mV board supply dip through 1 nH and 0.5 ohm, edges 0 to 50 ns before the strobe | at most 0.1 uA | 0.0531 | 0.0745 (ff_hot) | uA | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+| supply_clock_margin: least logic-clock delay less the longest decision time, under 20 mV supply dips from 50 ns before to 20 ns after the strobe; the logic's constraints keep 2.4 ns | at least 2.4 ns | 13.8 | 9.49 (ff_cold) | ns | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+| supply_clock_edges: clk_logic rising edges other than one for each strobe, under the same dips | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+
+From `signoff run signoff/trim_switching.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| trim_glitch_charge: largest net glitch charge into pd when one trim bit or the half cell turns on or off around mid-code | at most 3 fC | 0.533 | 1.97 (ss_cold) | fC | tia extracted, other blocks schematic |
+| trim_settling: longest time from a trim input edge until out stays within 1 mV of its final value | at most 76 ns | 36.6 | 47 (ss_hot) | ns | tia extracted, other blocks schematic |
 <!-- end of results table -->
 
-Every row of the specification is met at every corner, and `signoff run` ends in SIGNOFF PASS on
-both configurations. Three aims of the design are not met after three recorded attempts each, and
+Every row of the specification and every row of the project's own is met at every corner, and
+`signoff run` ends in SIGNOFF PASS on all six configurations (`.ci/run` on a clean clone). Three aims of the design are not met after three recorded attempts each, and
 stand in [signoff/pending](signoff/pending) with their best figures, all from the recorded runs of
 `make review` on the schematic with wire estimates: the nulling resistance does
 not track 1/gm6 within 15 % (Rz gm6 from 7.2 to 16.1), the loop keeps only 31.9 to 46.4 deg with
 Mz shorted against the 45 deg aimed at (35.0 deg at best with twice the second-stage current),
 and at the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica runs out of headroom
 and the loop has 38.2 deg, or 21.5 deg behind the supply filter (a hand run of the same deck). The
-datasheet lists them under open items.
+datasheet lists them under open items. signoff/pending also lists the blocks not drawn yet
+(preamp, latch, trim_dac and the supply filter), the offset bench's decisions not yet compared
+with a run at a 5 ps step (the channel's equal theirs at tt and ff_hot, `make reference` with the
+step set to 4.9993 ps by hand), and the CI time.
 
 ## Blocks
 
@@ -175,4 +212,7 @@ The project needs ngspice (with d_cosim and the Icarus interface), Icarus Verilo
 OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK
 under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the project's
 sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
-signed off. CI runs `.ci/run`, which installs what it uses and runs `make check`.
+signed off. CI runs `.ci/run`, which installs what it uses and runs `make` and then `make check`.
+Its last run on a clean clone took 3196 s with the six configurations side by side (baklava_rx
+2916 s, trim_switching 3036 s, supply 2426 s, threshold 2152 s, ambient 2000 s, tia 155 s), beside
+two reference runs of the channel, against the 30 minutes aimed at (pending, ci_time).

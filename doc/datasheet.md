@@ -62,7 +62,19 @@ at the code just below the trip point, and the half-unit cell centres the error 
 LSB (0.1 uA). An offset beyond the DAC range of +-6.4 uA leaves trim at 0 or 63.
 
 A 50 ns pulse is detected when its leading edge comes 20 to 45 ns before a rising clk edge. The
-detection delay, from the pulse's leading edge to the comparator decision that it causes, is
+window widens with the pulse's amplitude, because a larger pulse crosses the threshold earlier in
+its rise and later in its fall. The leads at which a pulse is detected, in steps of 2.5 ns
+(`make window`, schematic), are:
+
+| Pulse | tt | ss_hot |
+|---|---|---|
+| 1.5 uA | 10 to 52.5 ns | 12.5 to 55 ns |
+| 2 uA | 7.5 to 55 ns | 10 to 57.5 ns |
+| 4 uA | 5 to 57.5 ns | 7.5 to 60 ns |
+| 10 uA | 5 to 60 ns | 5 to 65 ns |
+
+The comparator decides 0.4 to 1.0 ns after the rising clk edge over the corners (make review,
+logic_clock, schematic). The detection delay, from the pulse's leading edge to the comparator decision that it causes, is
 therefore the pulse's lead on the strobe plus about 0.5 ns of comparator delay (45.5 ns for the
 45 ns lead at tt; `signoff run signoff/baklava_rx.toml`, channel, tia extracted). The channel bench
 applies pulses leading by 20, 35 and 45 ns and prints the worst.
@@ -125,25 +137,25 @@ From `signoff run signoff/baklava_rx.toml`:
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
 | transimpedance: transimpedance at DC, photodiode node to amplifier output | 78 to 82 dBohm | 80.1 | 81.4 (ss_hot) | dBohm | tia extracted, other blocks schematic |
-| bandwidth: -3 dB bandwidth with the 1.5 pF photodiode and the comparator load | at least 20 MHz | 32.9 | 25.3 (ss_hot) | MHz | tia extracted, other blocks schematic |
-| bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 32.9 | 32.9 (tt) | MHz | tia extracted, other blocks schematic |
-| phase_margin: phase margin of the transimpedance loop | at least 50 deg | 70.5 | 53.7 (ff_hot) | deg | tia extracted, other blocks schematic |
-| noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.3 | 17.7 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
+| bandwidth: -3 dB bandwidth with the 1.5 pF photodiode and the comparator load | at least 20 MHz | 30.8 | 23.7 (ss_cold) | MHz | tia extracted, other blocks schematic |
+| bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 30.8 | 30.8 (tt) | MHz | tia extracted, other blocks schematic |
+| phase_margin: phase margin of the transimpedance loop | at least 50 deg | 72.6 | 55.6 (ff_hot) | deg | tia extracted, other blocks schematic |
+| noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.7 | 18 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
 | residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.08 | 0.1 (ss_cold) | uA | tia extracted, other blocks schematic |
-| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.1 (tt sample 2) | uA | tia extracted, other blocks schematic |
-| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0303 | -0.275 (ff_hot) to 0.0525 (ss_cold) | uA | tia extracted, other blocks schematic |
+| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.08 (tt sample 1) | uA | tia extracted, other blocks schematic |
+| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0334 | -0.268 (ff_hot) to 0.0555 (ss_cold) | uA | tia extracted, other blocks schematic |
 | offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.255 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
 | calibration_time: from enable rising to the done flag, whole channel with the logic co-simulated | at most 1.5 us | 1.16 | 1.17 (ss_cold) | us | tia extracted, other blocks schematic |
-| supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.566 | 0.566 (tt) | mA | tia extracted, other blocks schematic |
+| supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.582 | 0.582 (tt) | mA | tia extracted, other blocks schematic |
 | function_typical: 1 when the channel calibrates, detects a 2 uA 50 ns pulse and makes no decision on dark input | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | function: function_typical at every corner | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | detection_delay: from the input pulse edge to the comparator decision, printed only | printed only | 45.5 | 45.3 (ff_cold) to 45.9 (ss_hot) | ns | tia extracted, other blocks schematic |
-| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 1.35 | 2.46 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
-| calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 99.4 | 99.4 (tt) | % | model, parameters from block simulations with the tia extracted |
+| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 4.43 | 5.02 (ff_cold) | % | model, parameters from block simulations with the tia extracted |
+| calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 100 | 99.2 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
 | logic_bench: logic bench | at most 0 |  | 0 (one run) |  | RTL in Icarus |
 | logic_reset: outputs that are unknown after reset in Icarus | at most 0 |  | 0 (one run) |  | RTL in Icarus |
-| flow_slack_slow: worst setup or hold slack at the slow Liberty corner after routing | at least 0 ns |  | 0.706 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
-| flow_slack_fast: worst setup or hold slack at the fast Liberty corner after routing | at least 0 ns |  | 0.211 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
+| flow_slack_slow: worst setup or hold slack at the slow Liberty corner after routing | at least 0 ns |  | 0.707 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
+| flow_slack_fast: worst setup or hold slack at the fast Liberty corner after routing | at least 0 ns |  | 0.212 (one run) | ns | routed logic, OpenSTA at the Liberty corners |
 | flow_violations: detailed-routing violations in the routed logic | at most 0 |  | 0 (one run) |  | routed logic, OpenSTA at the Liberty corners |
 
 From `signoff run signoff/tia.toml`:
@@ -151,16 +163,71 @@ From `signoff run signoff/tia.toml`:
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
 | transimpedance: transimpedance at DC of the drawn amplifier with its feedback network and nulling device, photodiode node to output, extracted | 78 to 82 dBohm | 80.1 | 81.4 (ss_hot) | dBohm | extracted layout of the tia alone |
+
+From `signoff run signoff/threshold.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| overload_decisions: wrong decisions around 50, 100 and 200 uA pulses of 50 ns leading their strobes by 35 ns: that strobe decides 1, the next two dark strobes 0 and a following 2 uA pulse 1 | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic |
+| overload_recovery: from the end of a 50, 100 or 200 uA pulse until out stays within 5 mV (0.5 uA) of its dark level, worst of the three, against the 70 ns that a pulse leading by 20 ns leaves to the next strobe | at most 70 ns | 41.4 | 66 (ss_cold) | ns | tia extracted, other blocks schematic |
+
+From `signoff run signoff/ambient.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| ambient_function: wrong decisions with 3 and 5 uA of ambient photocurrent, after calibration and recalibration: dark strobes 0, 2 uA pulses 1 | at most 0 decisions | 0 | 0 (tt) | decisions | tia extracted, other blocks schematic, co-simulated logic |
+| trim_limit_in_range: trim_limit raised after a calibration with 3 or 5 uA of ambient, inside the trim range | at most 0 flags | 0 | 0 (tt) | flags | tia extracted, other blocks schematic, co-simulated logic |
+| trim_limit_past_range: trim_limit raised after a calibration with 8 uA of ambient, past the trim range | at least 1 flag | 1 | 1 (tt) | flag | tia extracted, other blocks schematic, co-simulated logic |
+| past_range_det: dark strobes that decide 1 with 8 uA of ambient past the trim range, so that an emitter-off strobe shows it | at least 2 decisions | 2 | 2 (tt) | decisions | tia extracted, other blocks schematic, co-simulated logic |
+| ambient_seen: an emitter-off strobe decides 1 once the ambient rises by 2 uA after calibration, the event on which the host recalibrates | at least 1 decision | 1 | 1 (tt) | decision | tia extracted, other blocks schematic, co-simulated logic |
+
+From `signoff run signoff/supply.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| supply_rejection: input-referred shift of the decision per volt of vdd at 30 MHz, threshold tap selected, printed only | printed only |  | 4.94 (ss_cold) to 6.81 (ff_hot) | uA/V | tia extracted, other blocks schematic, ac at the vdd pin |
+| supply_threshold: largest input-referred threshold shift at a strobe under a 20 mV board supply dip through 1 nH and 0.5 ohm, edges 0 to 50 ns before the strobe | at most 0.1 uA | 0.0531 | 0.0745 (ff_hot) | uA | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+| supply_clock_margin: least logic-clock delay less the longest decision time, under 20 mV supply dips from 50 ns before to 20 ns after the strobe; the logic's constraints keep 2.4 ns | at least 2.4 ns | 13.8 | 9.49 (ff_cold) | ns | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+| supply_clock_edges: clk_logic rising edges other than one for each strobe, under the same dips | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+
+From `signoff run signoff/trim_switching.toml`:
+
+| Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
+|---|---|---|---|---|---|
+| trim_glitch_charge: largest net glitch charge into pd when one trim bit or the half cell turns on or off around mid-code | at most 3 fC | 0.533 | 1.97 (ss_cold) | fC | tia extracted, other blocks schematic |
+| trim_settling: longest time from a trim input edge until out stays within 1 mV of its final value | at most 76 ns | 36.6 | 47 (ss_hot) | ns | tia extracted, other blocks schematic |
 <!-- end of results table -->
 
 The noise row is an estimate from .noise at the preamp's differential output with the threshold
 tap selected, with the shot noise of the dark and threshold currents. ngspice has no periodic
 noise analysis, so tia_noise also prints the comparator's sampled noise as an estimate from its
 devices and the root sum of both; neither is a row. The model's bandwidth agrees with the
-transistors within 0.35 % (ss_cold) to 2.46 % (ff_hot), and 99.4 % (tt) to 100 % of its 500
+transistors within 2.66 % (ss_cold) to 5.02 % (ff_cold), and 99.2 % (ff_hot) to 100 % of its 500
 calibration draws end within 0.25 uA (`signoff run signoff/baklava_rx.toml`, model). The decision
 noise per strobe, 54 to 71 nA rms from .noise of the preamp output up to 1 GHz, sets most of the
 spread of those draws.
+
+Most of the decision noise lies above the 20 MHz of the noise row. Referred to the input, the noise
+at the latch input is 14.8, 36.1 and 60.9 nA rms at tt when integrated to 20 MHz, 100 MHz and
+1 GHz (56.4 nA at ss_hot and 73.8 nA at ff_hot to 1 GHz; `make decision_noise`, schematic with
+the tia's wire estimates). It is the amplifier's own voltage noise, which the photodiode
+capacitance raises above the loop bandwidth, passed by the preamp's wide band: in a scratch
+.noise run of the same deck at tt (not kept), the tia's devices gave 80 % of the power and the
+preamp 9 %. A capacitor across the preamp outputs limits that band, and the comparator's decision
+time does not change with it, because the latch regenerates from what the preamp holds at the
+edge:
+
+| Band limit across outp and outn | none | 100 fF | 300 fF |
+|---|---|---|---|
+| noise to 1 GHz, tt / ss_hot / ff_hot (nA rms) | 60.9 / 56.4 / 73.8 | 35.8 / 33.0 / 49.0 | 23.0 / 21.5 / 32.9 |
+| bandwidth at the latch input, tt / ss_hot / ff_hot (MHz) | 32.9 / 25.3 / 39.1 | 30.6 / 23.8 / 36.8 | 23.6 / 18.7 / 29.6 |
+| clk edge to decision, tt / ss_hot / ff_hot (ns) | 0.58 / 1.00 / 0.44 | 0.58 / 1.00 / 0.44 | 0.58 / 1.00 / 0.44 |
+
+The decision stays far inside the logic's 7.5 ns. 300 fF cuts the band at the latch input below
+the amplifier's own at ss_hot and moves the detection window of a 2 uA pulse at tt from 7.5 to
+55 ns of lead to 12.5 to 60 ns (`make decision_noise`, window with 300 fF, schematic), so 100 fF is
+the value that fits. The capacitor is not in this version of the preamp. It belongs with the
+preamp's layout, which is later work.
 
 ## Supply disturbance
 
@@ -238,8 +305,8 @@ Liberty corner at a time.
 
 ## Open items
 
-Every row of the specification is met at every corner, and both configurations end in SIGNOFF
-PASS (the runs named above). Three aims of the design are not met and stand in signoff/pending,
+Every row of the specification and every row of the project's own is met at every corner, and all
+six configurations end in SIGNOFF PASS (the runs named above). Three aims of the design are not met and stand in signoff/pending,
 each after three recorded attempts of `make review` that leave it out of reach:
 
 | Aim | Best figure | Reason |
