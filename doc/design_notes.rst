@@ -573,3 +573,27 @@ dummies. At l=0.15 the drain and source via1 pads of a unit are 0.44 um apart, a
 both on the vss track, so their m1 came closer than 0.14 um. The row procedure now joins the two
 pads of a shorted unit with m1 where the channel is that short. drc passes (signoff run of
 the tia configuration).
+
+Review decks read the supply from the clock
+-------------------------------------------
+
+The first window and held_code decks took half the supply from the last point of v(clk), as
+logic_clock does. Their runs end with clk low, so the threshold was 0 V and every decision read
+as 1 (window, ss_hot: 28 of 28 leads detected and every following strobe as well). Both decks now
+take it from v(vdd) at the first point, and the recorded runs were repeated.
+
+Vectors of one analysis in the next
+-----------------------------------
+
+The first decision_noise deck divided each .noise total by a gain vector made in the ac
+analysis. ngspice keeps vectors in the plot that made them, so after the first ``noise`` the gain
+was gone and no figure was printed. The gain now passes between analyses in a variable.
+
+Sign-off beside other runs
+--------------------------
+
+The first clean-clone run of .ci/run shared the cores with reference and recorded runs, and the
+supply and overload benches passed their 10-minute limits at every corner without a figure. The
+clocked benches now have 20 to 40 minutes. The same run found the supply-filter fault's patch no
+longer applying, because the trim DAC's dump buffer had changed the wiring that it edits, and the
+patch was written again on the merged wiring.

@@ -22,7 +22,8 @@ build_deck() {
                 # Breakpoints closer than minbreak are merged. Its default scales with the
                 # maximum step, and at 5 ps an event of the logic bridges at a logic-clock
                 # edge left a step of 6e-24 s that ngspice rejected as too small. 10 fs
-                # let the run through, where 25 fs did not; the cause was not found.
+                # let one trial past that edge, but the channel on its final circuit still
+                # stops there at 5 ps; a maximum step of 4.9993 ps ran through (design notes).
                 /^\.control/ && step == "reference" {
                     print ".option minbreak=1e-14"
                 }
