@@ -95,11 +95,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("folder")
     parser.add_argument("corners", nargs="+")
+    parser.add_argument("--benches", default="channel offset", help="bench names, separated by spaces")
     args = parser.parse_args(argv)
 
     failed = False
     for corner in args.corners:
-        for bench in ("channel", "offset"):
+        for bench in args.benches.split():
             bounded = Path(args.folder, f"{bench}_{corner}_bounded")
             reference = Path(args.folder, f"{bench}_{corner}_reference")
             try:

@@ -1,7 +1,8 @@
 #!/usr/bin/env bash
 # usage: benches/review/reference.sh FOLDER CORNER...
-# channel and offset with the tia extracted, each run twice: as the bench stands
-# and with a 5 ps maximum step throughout; every decision of the two is compared
+# channel and offset (or the benches named in BENCHES) with the tia extracted,
+# each run twice: as the bench stands and with a 5 ps maximum step throughout;
+# every decision of the two is compared
 set -euo pipefail
 folder=$1
 shift
@@ -17,20 +18,21 @@ build_deck() {
         python3 -m baklava_rx.kit "$corner"
         cat $(ls circuits/*.spice | grep -v -e rx_channel -e /tia.spice) build/extracted/tia.spice circuits/rx_channel.spice
         awk -f benches/review/deck.awk "benches/$bench.sp" |
-            sed "s#build/rx_cal_cosim.vvp#$root/build/rx_cal_cosim.vvp#" |
+            sed "s#\"build/#\"$root/build/#g" |
             awk -v step="$step" '
                 # Breakpoints closer than minbreak are merged. Its default scales with the
                 # maximum step, and at 5 ps an event of the logic bridges at a logic-clock
                 # edge left a step of 6e-24 s that ngspice rejected as too small. 10 fs
                 # let one trial past that edge, but the channel on its final circuit still
-                # stops there at 5 ps; a maximum step of 4.9993 ps ran through (design notes).
+                # stopped there at 5 ps. A maximum step of 4.9993 ps, which keeps the time
+                # points off the 1 ps grid of the logic's events, runs through.
                 /^\.control/ && step == "reference" {
                     print ".option minbreak=1e-14"
                 }
                 /^tran / {
                     print "save v(clk) v(xdut.dec)"
                     if (step == "reference")
-                        $0 = $0 " 0 5p"
+                        $0 = $0 " 0 4.9993p"
                     print
                     print "set wr_singlescale"
                     print "set wr_vecnames"
@@ -53,9 +55,10 @@ run_deck() {
 export -f run_deck
 export folder
 
+benches=${BENCHES:-channel offset}
 runs=()
 for corner in "$@"; do
-    for bench in channel offset; do
+    for bench in $benches; do
         for step in bounded reference; do
             build_deck "$bench" "$corner" "$step"
             runs+=("${bench}_${corner}_${step}")
@@ -65,4 +68,4 @@ done
 
 # the long reference runs first, four at a time, one ngspice thread each
 { printf '%s\n' "${runs[@]}" | grep '_reference$'; printf '%s\n' "${runs[@]}" | grep '_bounded$'; } | xargs -P 4 -I{} bash -c 'run_deck {}'
-python3 -m baklava_rx.decisions "$folder" "$@"
+python3 -m baklava_rx.decisions --benches "$benches" "$folder" "$@"
