@@ -25,7 +25,7 @@ build_deck() {
                 # edge left a step of 6e-24 s that ngspice rejected as too small. 10 fs
                 # let one trial past that edge, but the channel on its final circuit still
                 # stopped there at 5 ps. A maximum step of 4.9993 ps, which keeps the time
-                # points off the 1 ps grid of the logic's events, runs through.
+                # points off the 1 ps grid of the logic events, runs through.
                 /^\.control/ && step == "reference" {
                     print ".option minbreak=1e-14"
                 }
