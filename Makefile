@@ -23,27 +23,37 @@ check: build test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each on its share of the cores, and
-# their reports follow one another once all have ended.
+# The configurations run side by side, each with cores in proportion to its
+# work, and their reports follow one another once all have ended. GNU time
+# gives each one's wall and CPU time, its simulators included.
 SIGNOFF_LOGS := build/signoff-logs
+TIME := /usr/bin/time
 
 signoff: build gds
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
-	@for config in $(CONFIGS); do \
+	@started=$$(date +%s); for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		case $$name in baklava_rx) jobs=5;; supply) jobs=3;; threshold|ambient) jobs=2;; *) jobs=1;; esac; \
-		{ started=$$(date +%s); \
-		  signoff run -j $$jobs $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
-		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; \
-		  echo $$(( $$(date +%s) - started )) > $(SIGNOFF_LOGS)/$$name.time; } & \
-	done; wait
+		{ $(TIME) -f '%e %U %S' -o $(SIGNOFF_LOGS)/$$name.time \
+			signoff run -j $$jobs $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
+	done; wait; echo $$(( $$(date +%s) - started )) > $(SIGNOFF_LOGS)/wall
 	@failed=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
 		cat $(SIGNOFF_LOGS)/$$name.log; \
-		echo "$$config: $$(cat $(SIGNOFF_LOGS)/$$name.time) s"; \
 		[ "$$(cat $(SIGNOFF_LOGS)/$$name.status)" = 0 ] || failed=1; \
-	done; exit $$failed
+	done; \
+	for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		awk -v config=$$config 'NF == 3 { printf "%s: wall %.0f s, cpu %.0f s (user %.0f, system %.0f)\n", config, $$1, $$2 + $$3, $$2, $$3; found = 1 } \
+			END { if (!found) print config ": no time recorded" }' $(SIGNOFF_LOGS)/$$name.time 2>/dev/null || \
+			echo "$$config: no time recorded"; \
+	done | tee $(SIGNOFF_LOGS)/summary; \
+	! grep -q 'no time recorded' $(SIGNOFF_LOGS)/summary || failed=1; \
+	cat $(SIGNOFF_LOGS)/*.time | awk -v wall=$$(cat $(SIGNOFF_LOGS)/wall) 'NF == 3 { user += $$2; sys += $$3 } \
+		END { printf "signoff: wall %d s, cpu %.0f s (%.1f CPU-minutes; user %.0f, system %.0f)\n", wall, user + sys, (user + sys) / 60, user, sys }' | tee -a $(SIGNOFF_LOGS)/summary; \
+	exit $$failed
 
 # results table and curves, from the run folders that make signoff leaves
 datasheet:
