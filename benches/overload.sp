@@ -1,9 +1,9 @@
-overload: whole receiver with the calibration logic co-simulated, 50, 100 and 200 uA pulses of 50 ns, each followed by dark strobes and a 2 uA pulse
+overload: 50, 100 and 200 uA pulses of 50 ns, each followed by dark strobes and a 2 uA pulse, trim code held
 .include "circuits/rx_channel.spice"
 .param start_delay=0 lead=35n band=5m
 .csparam lead={lead}
 .csparam band={band}
-.include "$ROOT/benches/whole_channel.inc"
+.option num_threads=1
 .include "$ROOT/benches/step_grid.inc"
 
 * supply
@@ -11,48 +11,76 @@ vsupply vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 100meg
 
+* clock
+vclk clk_source 0 pulse(0 {vdd} {start_delay + 49.5n} 1n 1n 49n 100n)
+rclk clk_source clk 50
+
+* photodiode
+cpd pd 0 1.5p
+bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
+
+* static logic inputs, trim code 32 on the threshold tap
+* The bench tests recovery, not the search, so it holds mid-scale through the
+* switch drivers and reads the comparator at dec_logic. The threshold then sits
+* at 1 uA plus the offset before trim (-0.27 to +0.06 uA over the corners, dark
+* current included) rather than at 1 uA. At a dark strobe out stays 6.7 mV
+* (ff_hot) to 11.6 mV (ss_cold) below the threshold tap, against 9.0 to 11.3 mV
+* after calibration, and dark_excess_mv prints what is left of that after each
+* overload.
+vt0 trim_in0 0 0
+vt1 trim_in1 0 0
+vt2 trim_in2 0 0
+vt3 trim_in3 0 0
+vt4 trim_in4 0 0
+vt5 trim_in5 0 {vdd}
+vhalf half_in 0 0
+vsel sel_in 0 {vdd}
+
+xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
+
+* logic inputs
+cclock_bridge clk_logic 0 10f
+cdecision_bridge dec_logic 0 10f
+
 * pulses
-* Calibration ends near 1260 ns. The overload pulses lead the strobes at 1450,
-* 1950 and 2450 ns by lead (35 ns), so each ends 85 ns before the next strobe.
-* The two strobes after it are dark, a 2 uA pulse leads the third and the
-* fourth is dark again.
+* The overload pulses lead the strobes at 150, 550 and 950 ns by lead (35 ns),
+* so each ends 85 ns before the next strobe. The two strobes after it are dark
+* and a 2 uA pulse leads the third.
 ipd pd 0 pwl(0 0
-+ {1449.5n - lead} 0 {1450.5n - lead} 50u {1499.5n - lead} 50u {1500.5n - lead} 0
-+ {1749.5n - lead} 0 {1750.5n - lead} 2u {1799.5n - lead} 2u {1800.5n - lead} 0
-+ {1949.5n - lead} 0 {1950.5n - lead} 100u {1999.5n - lead} 100u {2000.5n - lead} 0
-+ {2249.5n - lead} 0 {2250.5n - lead} 2u {2299.5n - lead} 2u {2300.5n - lead} 0
-+ {2449.5n - lead} 0 {2450.5n - lead} 200u {2499.5n - lead} 200u {2500.5n - lead} 0
-+ {2749.5n - lead} 0 {2750.5n - lead} 2u {2799.5n - lead} 2u {2800.5n - lead} 0)
++ {149.5n - lead} 0 {150.5n - lead} 50u {199.5n - lead} 50u {200.5n - lead} 0
++ {449.5n - lead} 0 {450.5n - lead} 2u {499.5n - lead} 2u {500.5n - lead} 0
++ {549.5n - lead} 0 {550.5n - lead} 100u {599.5n - lead} 100u {600.5n - lead} 0
++ {849.5n - lead} 0 {850.5n - lead} 2u {899.5n - lead} 2u {900.5n - lead} 0
++ {949.5n - lead} 0 {950.5n - lead} 200u {999.5n - lead} 200u {1000.5n - lead} 0
++ {1249.5n - lead} 0 {1250.5n - lead} 2u {1299.5n - lead} 2u {1300.5n - lead} 0)
 
 .control
-save v(vdd) v(en) v(done) v(det) v(xdut.out) v(xdut.ref) v(xdut.zero) v(pd) v(xdut.xtia.n1) v(xdut.xtia.rg)
-+ v(xdut.xtia.tail)
-tran 0.5n 2.92u
+save v(vdd) v(dec_logic) v(xdut.out) v(xdut.ref) v(xdut.zero) v(pd) v(xdut.xtia.n1) v(xdut.xtia.rg)
++ v(xdut.xtia.tail) v(trim_in5) v(sel_in)
+tran 0.5n 1.29u
 
 let supply = v(vdd)[0]
-let done_level = v(done) / supply
-let det_level = v(det) / supply
+let decision_level = v(dec_logic) / supply
 
-* operating point and calibration
+* operating point and held code
 let op_zero = v(xdut.zero)[0]
 let op_error = v(xdut.out)[0] - op_zero
 let op_ok = (op_zero gt 0.6) & (op_zero lt 1.4) & (abs(op_error) lt 0.1)
-meas tran done_time when done_level=0.5 rise=1
-let calibrated = op_ok & (done_time lt 1340e-9)
+let code_held = (v(trim_in5)[0] gt supply / 2) & (v(sel_in)[0] gt supply / 2)
 
 * decisions
-* det holds each strobe's decision from 10 to 25 ns after the edge, so it is
-* read 60 ns after every strobe from 1350 to 2850 ns. A channel that has not
-* calibrated by 1340 ns counts as one more wrong decision.
-let wrong_decisions = 1 - calibrated
-let strobe = 1350e-9
-while strobe lt 2860e-9
-  let sample_time = strobe + 60e-9
-  meas tran det_sample find det_level at=$&sample_time
-  let light = (abs(strobe - 1450e-9) lt 1e-9) | (abs(strobe - 1750e-9) lt 1e-9)
-  let light = light | (abs(strobe - 1950e-9) lt 1e-9) | (abs(strobe - 2250e-9) lt 1e-9)
-  let light = light | (abs(strobe - 2450e-9) lt 1e-9) | (abs(strobe - 2750e-9) lt 1e-9)
-  let wrong = (light & (det_sample lt 0.5)) | ((light eq 0) & (det_sample gt 0.5))
+* The latch holds each decision until the next strobe, so dec_logic is read
+* 30 ns after every strobe from 50 to 1250 ns. A wrong operating point or code
+* counts as one more wrong decision.
+let wrong_decisions = 1 - (op_ok & code_held)
+let strobe = 50e-9
+while strobe lt 1260e-9
+  let sample_time = strobe + 30e-9
+  meas tran decision find decision_level at=$&sample_time
+  let light = (abs(strobe - 150e-9) lt 1e-9) | (abs(strobe - 450e-9) lt 1e-9)
+  let light = light | (abs(strobe - 550e-9) lt 1e-9) | (abs(strobe - 850e-9) lt 1e-9)
+  let light = light | (abs(strobe - 950e-9) lt 1e-9) | (abs(strobe - 1250e-9) lt 1e-9)
+  let wrong = (light & (decision lt 0.5)) | ((light eq 0) & (decision gt 0.5))
   if wrong
     echo "wrong decision at the strobe at $&strobe s"
   end
@@ -61,19 +89,20 @@ while strobe lt 2860e-9
 end
 
 * recovery
-* The dark level is the mean of out over the 30 ns that end 5 ns before each
-* overload pulse. The recovery time runs from the end of the pulse until out
-* is back for good within band of that level. The band, 5 mV or 0.5 uA at the
-* input, is half the step from the dark level to the threshold tap. Out still
-* outside the band when the 2 uA pulse starts reads as the whole 250 ns.
-let overload_start = 1450e-9 - lead
+* The dark level is the mean of out over the 30 ns that end 5 ns before the
+* first overload pulse, and holds for all three because the code is fixed.
+* The recovery time runs from the end of each pulse until out is back for good
+* within band of that level. The band, 5 mV or 0.5 uA at the input, is half the
+* step from the dark level to the threshold tap. Out still outside the band
+* when the 2 uA pulse starts reads as the whole 250 ns.
+let overload_start = 150e-9 - lead
+let level_start = overload_start - 35e-9
+let level_end = overload_start - 5e-9
+meas tran dark_level avg v(xdut.out) from=$&level_start to=$&level_end
+let deviation = abs(v(xdut.out) - dark_level)
 let recovery_ns = 0
 let k = 0
 while k lt 3
-  let level_start = overload_start - 35e-9
-  let level_end = overload_start - 5e-9
-  meas tran dark_level avg v(xdut.out) from=$&level_start to=$&level_end
-  let deviation = abs(v(xdut.out) - dark_level)
   let pulse_end = overload_start + 50e-9
   let window_end = overload_start + 300e-9
   meas tran end_deviation find deviation at=$&window_end
@@ -99,7 +128,7 @@ while k lt 3
   if recovery gt recovery_ns
     let recovery_ns = recovery
   end
-  let overload_start = overload_start + 500e-9
+  let overload_start = overload_start + 400e-9
   let k = k + 1
 end
 
@@ -108,7 +137,7 @@ end
 * edge to 20 ns after it ends show whether the input pair and the nulling device
 * stay on. pd_drop_v is how far pd sits below the zero tap at the end of the
 * pulse, and out_headroom_v how far the peak of out stays below vdd.
-let pulse_start = 2450e-9 - lead
+let pulse_start = 950e-9 - lead
 let pulse_last = pulse_start + 48e-9
 let release = pulse_start + 70e-9
 let window_end = pulse_start + 300e-9
@@ -125,27 +154,24 @@ meas tran mz_vsg_min_v min mz_drive from=$&pulse_start to=$&release
 meas tran m1_vgs_dark_v find m1_drive at=$&pulse_start
 meas tran mz_vsg_dark_v find mz_drive at=$&pulse_start
 
-* out against the selected tap at the dark strobes after each overload
+* out against the selected tap
+* quiet_excess_mv is read at the dark strobe before the first pulse, and
+* dark_excess_mv is the highest of the two dark strobes after each overload.
 let excess = v(xdut.out) - v(xdut.ref)
+meas tran quiet_excess find excess at=50n
+let quiet_excess_mv = quiet_excess * 1e3
 let dark_excess_mv = -1000
-let strobe = 1550e-9
-while strobe lt 2700e-9
-  meas tran strobe_excess find excess at=$&strobe
+foreach dark_strobe 250e-9 350e-9 650e-9 750e-9 1050e-9 1150e-9
+  meas tran strobe_excess find excess at=$dark_strobe
   if strobe_excess * 1e3 gt dark_excess_mv
     let dark_excess_mv = strobe_excess * 1e3
-  end
-  let strobe = strobe + 100e-9
-  if abs(strobe - 1750e-9) lt 1e-9
-    let strobe = 2050e-9
-  end
-  if abs(strobe - 2250e-9) lt 1e-9
-    let strobe = 2550e-9
   end
 end
 
 echo "op_ok = $&op_ok"
-echo "calibrated = $&calibrated"
+echo "code_held = $&code_held"
 echo "wrong_decisions = $&wrong_decisions"
+echo "dark_level_v = $&dark_level"
 echo "recovery_50ua_ns = $&recovery_50ua_ns"
 echo "recovery_100ua_ns = $&recovery_100ua_ns"
 echo "recovery_200ua_ns = $&recovery_200ua_ns"
@@ -159,6 +185,7 @@ echo "m1_vgs_dark_v = $&m1_vgs_dark_v"
 echo "m1_vgs_min_v = $&m1_vgs_min_v"
 echo "mz_vsg_dark_v = $&mz_vsg_dark_v"
 echo "mz_vsg_min_v = $&mz_vsg_min_v"
+echo "quiet_excess_mv = $&quiet_excess_mv"
 echo "dark_excess_mv = $&dark_excess_mv"
 .endc
 .end
