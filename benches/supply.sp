@@ -2,77 +2,101 @@ supply: threshold shift under a 20 mV supply disturbance near the strobe, vdd th
 .include "circuits/rx_channel.spice"
 .param start_delay=0 disturbance=20m logic_capacitance=0.4p
 .csparam disturbance={disturbance}
-.include "$ROOT/benches/whole_channel.inc"
+.option num_threads=1
 .include "$ROOT/benches/step_grid.inc"
 
 * board supply and package
 * The board supply dips by disturbance for 100 ns, once every 200 ns from
-* the strobe at 1850 ns. Both edges of the dip lead their strobes by the
+* the strobe at 650 ns. Both edges of the dip lead their strobes by the
 * same time, from 50 ns down to 0.
 vboard board 0 pwl(0 {vdd}
-+ 1800n {vdd} 1801n {vdd - disturbance} 1900n {vdd - disturbance} 1901n {vdd}
-+ 2010n {vdd} 2011n {vdd - disturbance} 2110n {vdd - disturbance} 2111n {vdd}
-+ 2220n {vdd} 2221n {vdd - disturbance} 2320n {vdd - disturbance} 2321n {vdd}
-+ 2430n {vdd} 2431n {vdd - disturbance} 2530n {vdd - disturbance} 2531n {vdd}
-+ 2635n {vdd} 2636n {vdd - disturbance} 2735n {vdd - disturbance} 2736n {vdd}
-+ 2840n {vdd} 2841n {vdd - disturbance} 2940n {vdd - disturbance} 2941n {vdd}
-+ 3043n {vdd} 3044n {vdd - disturbance} 3143n {vdd - disturbance} 3144n {vdd}
-+ 3245n {vdd} 3246n {vdd - disturbance} 3345n {vdd - disturbance} 3346n {vdd}
-+ 3447n {vdd} 3448n {vdd - disturbance} 3547n {vdd - disturbance} 3548n {vdd}
-+ 3648n {vdd} 3649n {vdd - disturbance} 3748n {vdd - disturbance} 3749n {vdd}
-+ 3849n {vdd} 3850n {vdd - disturbance} 3949n {vdd - disturbance} 3950n {vdd}
-+ 4050n {vdd} 4051n {vdd - disturbance} 4150n {vdd - disturbance} 4151n {vdd})
++ 600n {vdd} 601n {vdd - disturbance} 700n {vdd - disturbance} 701n {vdd}
++ 810n {vdd} 811n {vdd - disturbance} 910n {vdd - disturbance} 911n {vdd}
++ 1020n {vdd} 1021n {vdd - disturbance} 1120n {vdd - disturbance} 1121n {vdd}
++ 1230n {vdd} 1231n {vdd - disturbance} 1330n {vdd - disturbance} 1331n {vdd}
++ 1435n {vdd} 1436n {vdd - disturbance} 1535n {vdd - disturbance} 1536n {vdd}
++ 1640n {vdd} 1641n {vdd - disturbance} 1740n {vdd - disturbance} 1741n {vdd}
++ 1843n {vdd} 1844n {vdd - disturbance} 1943n {vdd - disturbance} 1944n {vdd}
++ 2045n {vdd} 2046n {vdd - disturbance} 2145n {vdd - disturbance} 2146n {vdd}
++ 2247n {vdd} 2248n {vdd - disturbance} 2347n {vdd - disturbance} 2348n {vdd}
++ 2448n {vdd} 2449n {vdd - disturbance} 2548n {vdd - disturbance} 2549n {vdd}
++ 2649n {vdd} 2650n {vdd - disturbance} 2749n {vdd - disturbance} 2750n {vdd}
++ 2850n {vdd} 2851n {vdd - disturbance} 2950n {vdd - disturbance} 2951n {vdd})
 rpackage board package 0.5
 lpackage package vdd 1n
 iref board iref 10u
 rref board iref 100meg
 
+* clock
+vclk clk_source 0 pulse(0 {vdd} {start_delay + 49.5n} 1n 1n 49n 100n)
+rclk clk_source clk 50
+
+* photodiode
+cpd pd 0 1.5p
+bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
+
+* static logic inputs, trim code 32 on the threshold tap
+* The bench tests the supply path, not the search, so it holds the code through
+* the switch drivers. After calibration the decision uses the threshold tap,
+* and code 32 leaves the threshold within the offset before trim (0.27 uA at
+* most over the corners) of the calibrated one.
+vt0 trim_in0 0 0
+vt1 trim_in1 0 0
+vt2 trim_in2 0 0
+vt3 trim_in3 0 0
+vt4 trim_in4 0 0
+vt5 trim_in5 0 {vdd}
+vhalf half_in 0 0
+vsel sel_in 0 {vdd}
+
+xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
+
+* logic inputs
+cclock_bridge clk_logic 0 10f
+cdecision_bridge dec_logic 0 10f
+
 * logic supply current
-* rx_cal runs as co-simulated logic and draws nothing from vdd here. The
-* routed block's power report gives 9.2 uW (slow) and 13.8 uW (fast) at
-* 10 MHz, 0.58 and 0.71 pC a cycle. A buffer charging logic_capacitance from
-* vdd on each rising clk_logic edge draws 0.72 pC at 1.8 V over about 2 ns,
-* as a clock tree would.
+* rx_cal draws nothing from vdd in simulation. The routed block's power report
+* gives 9.2 uW (slow) and 13.8 uW (fast) at 10 MHz, 0.58 and 0.71 pC a cycle.
+* A buffer charging logic_capacitance from vdd on each rising clk_logic edge
+* draws 0.72 pC at 1.8 V over about 2 ns, as a clock tree would.
 xlogic clk_logic 0 0 vdd vdd logic_load sky130_fd_sc_hd__buf_1 $ smallest buffer, spreads the charge like a clock tree
 clogic logic_load 0 {logic_capacitance}
 
 * gain step
-* 0.8 uA is drawn out of pd for the strobe at 1550 ns, between the two
-* undisturbed strobes at 1450 and 1650 ns.
-ipd pd 0 pwl(0 0 1459.5n 0 1460.5n 0.8u 1579.5n 0.8u 1580.5n 0)
+* 0.8 uA is drawn out of pd for the strobe at 350 ns, between the two
+* undisturbed strobes at 250 and 450 ns.
+ipd pd 0 pwl(0 0 259.5n 0 260.5n 0.8u 379.5n 0.8u 380.5n 0)
 
 .control
-save v(vdd) v(board) v(done) v(xdut.outp) v(xdut.outn) v(xdut.out) v(xdut.ref)
-tran 0.5n 4.26u
+save v(vdd) v(board) v(xdut.outp) v(xdut.outn) v(xdut.out) v(xdut.zero) v(trim_in5) v(sel_in)
+tran 0.5n 3.06u
 
 let supply = v(board)[0]
-let done_level = v(done) / supply
 let difference = v(xdut.outp) - v(xdut.outn)
 
-* operating point with en low
-let op_zero = v(xdut.ref)[0]
+* operating point and held code
+let op_zero = v(xdut.zero)[0]
 let op_error = v(xdut.out)[0] - op_zero
 let op_ok = (op_zero gt 0.6) & (op_zero lt 1.4) & (abs(op_error) lt 0.1)
-
-* calibration
-meas tran done_time when done_level=0.5 rise=1
-let calibrated = op_ok & (done_time lt 1.4e-6)
+let code_held = (v(trim_in5)[0] gt supply / 2) & (v(sel_in)[0] gt supply / 2)
 
 * gain at the comparator input
 * Each strobe is read at the mid-point of its clk edge, before the latch
 * clock reaches the comparator.
-meas tran reference_early find difference at=1450n
-meas tran lit find difference at=1550n
-meas tran reference_late find difference at=1650n
+meas tran reference_early find difference at=250n
+meas tran lit find difference at=350n
+meas tran reference_late find difference at=450n
 let reference = (reference_early + reference_late) / 2
 let gain_v_per_ua = (lit - reference) / 0.8
+let reference_drift_ua = (reference_late - reference_early) / gain_v_per_ua
 
 * threshold shift
-* Every strobe from 1750 ns is read, and each dip is named by the lead of its
+* Every strobe from 550 ns is read, and each dip is named by the lead of its
 * edges.
 let shift_most = 0
-let strobe = 1750e-9
-while strobe lt 4255e-9
+let strobe = 550e-9
+while strobe lt 3055e-9
   meas tran disturbed find difference at=$&strobe
   let shift = abs(disturbed - reference) / gain_v_per_ua
   let shift_most = (shift gt shift_most) ? shift : shift_most
@@ -80,7 +104,7 @@ while strobe lt 4255e-9
 end
 let event = 0
 foreach lead 50 40 30 20 15 10 7 5 3 2 1 0
-  let strobe = 1850e-9 + event * 200e-9
+  let strobe = 650e-9 + event * 200e-9
   meas tran falling find difference at=$&strobe
   let strobe = strobe + 100e-9
   meas tran rising find difference at=$&strobe
@@ -92,19 +116,21 @@ foreach lead 50 40 30 20 15 10 7 5 3 2 1 0
 end
 
 * supply bounce at the chip
-meas tran vdd_low min v(vdd) from=1700n to=4260n
-meas tran vdd_high max v(vdd) from=1700n to=4260n
+meas tran vdd_low min v(vdd) from=500n to=3060n
+meas tran vdd_high max v(vdd) from=500n to=3060n
 let bounce_mv = (vdd_high - vdd_low) * 1e3
-meas tran quiet_low min v(vdd) from=1350n to=1750n
-meas tran quiet_high max v(vdd) from=1350n to=1750n
+meas tran quiet_low min v(vdd) from=150n to=550n
+meas tran quiet_high max v(vdd) from=150n to=550n
 let quiet_bounce_mv = (quiet_high - quiet_low) * 1e3
 
-echo "calibrated = $&calibrated"
+echo "op_ok = $&op_ok"
+echo "code_held = $&code_held"
 echo "gain_v_per_ua = $&gain_v_per_ua"
+echo "reference_drift_ua = $&reference_drift_ua"
 echo "quiet_bounce_mv = $&quiet_bounce_mv"
 echo "bounce_mv = $&bounce_mv"
 * a gain of the wrong sign would hide every shift
-if calibrated & (gain_v_per_ua gt 0.01)
+if op_ok & code_held & (gain_v_per_ua gt 0.01)
   echo "threshold_shift_ua = $&shift_most"
 end
 
