@@ -232,7 +232,7 @@ def blocks_deck(copies=COPIES):
             f"* copy {k}",
             *bias_copy(k),
             f"xref_{k} zero_{k} threshold_{k} ib_ref_{k} vdd 0 ref_string",
-            f"xdac_{k} dac_{k} t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac_{k} zero_{k} ib_dump_{k} vdd 0 trim_dac",
+            f"xdac_{k} dac_{k} t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac_{k} zero_{k} ib_dump_{k} dump_{k} dump_{k} vdd 0 trim_dac",
             f"vmeter_{k} dac_{k} held_{k} dc 0",
             f"efollow_{k} held_{k} 0 zero_{k} 0 1",
             f"xtia_{k} pd_{k} zero_{k} out_{k} out_{k} ib_tia_{k} vdd 0 tia",

@@ -35,7 +35,7 @@ xbias iref ib_tia ib_dac ib_pre ib_ref vdd_filtered 0 ib_dump bias
 xref zero threshold ib_ref vdd 0 ref_string
 xtia pd zero out out ib_tia vdd_filtered 0 tia
 vdac pd dac 0
-xdac dac t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac zero ib_dump vdd_filtered 0 trim_dac
+xdac dac t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac zero ib_dump dump dump vdd_filtered 0 trim_dac
 xmux zero threshold ref sel selb vdd 0 tap_mux
 xpre out ref outp outn ib_pre vdd 0 preamp
 xlatch outp outn clk_latch dec vdd 0 latch
@@ -50,7 +50,7 @@ cwoutp outp 0 10f
 cwoutn outn 0 10f
 
 .control
-save v(vdd) v(pd) v(out) i(vdac) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(half) v(xdac.dump) v(xdac.c5)
+save v(vdd) v(pd) v(out) i(vdac) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(half) v(dump) v(xdac.c5)
 tran 0.1n 2910n
 
 * trim steps
@@ -109,7 +109,7 @@ end
 
 * dump level and msb drain
 * The drain of bit 5 floats in the gap as the bit leaves the dump at 2300 ns.
-let dump_offset_mv = (v(xdac.dump)[0] - v(pd)[0]) * 1e3
+let dump_offset_mv = (v(dump)[0] - v(pd)[0]) * 1e3
 meas tran drain_before avg v(xdac.c5) from=2290n to=2299n
 meas tran drain_least min v(xdac.c5) from=2299n to=2310n
 let drain_droop_mv = (drain_before - drain_least) * 1e3

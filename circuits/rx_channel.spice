@@ -4,7 +4,7 @@ xfilter vdd vdd_filtered vss supply_filter
 xbias iref ib_tia ib_dac ib_pre ib_ref vdd_filtered vss ib_dump bias
 xref zero threshold ib_ref vdd vss ref_string
 xtia pd zero out out ib_tia vdd_filtered vss tia
-xdac pd t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac zero ib_dump vdd_filtered vss trim_dac
+xdac pd t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib_dac zero ib_dump dump dump vdd_filtered vss trim_dac
 xmux zero threshold ref sel selb vdd vss tap_mux
 xpre out ref outp outn ib_pre vdd vss preamp
 xlatch outp outn clk_latch dec vdd vss latch

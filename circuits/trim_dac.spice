@@ -9,7 +9,7 @@ xb a gate b vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=
 xc b gate vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends trim_dac_sink
 
-.subckt trim_dac pd t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib zero ib_dump vdd vss
+.subckt trim_dac pd t0 t1 t2 t3 t4 t5 t0b t1b t2b t3b t4b t5b half halfb ib zero ib_dump dump dump_sense vdd vss
 
 * reference diode
 xmd0 ib ib vss trim_dac_sink $ 50 sink units in parallel take the 10 uA
@@ -156,7 +156,7 @@ xdh dump halfb ch vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 * units keeps its level when the bit is steered.
 xbd ib_dump ib_dump vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ diode for the 10 uA from the bias block
 xbt tail ib_dump vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ quarter of the diode, 2.5 uA tail
-xb1 a1 dump tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair near weak inversion for gain
+xb1 a1 dump_sense tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ pair near weak inversion for gain, sensing dump through a pin of its own that the channel ties to dump, so a bench can break the loop
 xb2 a2 zero tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xb3 a1 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, a1 and a2 stay above the pair at ss_cold
 xb4 a2 a1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -14,7 +14,7 @@ vhigh high 0 {vdd}
 xbias iref ib_tia ib_dac ib_pre ib_ref vdd 0 ib_dump bias
 xref zero threshold ib_ref vdd 0 ref_string
 xtia pd zero out fb ib_tia vdd 0 tia
-xdac pd 0 0 0 0 0 high high high high high high 0 0 high ib_dac zero ib_dump vdd 0 trim_dac
+xdac pd 0 0 0 0 0 high high high high high high 0 0 high ib_dac zero ib_dump dump dump vdd 0 trim_dac
 xmux zero threshold ref 0 high vdd 0 tap_mux
 xpre out ref outp outn ib_pre vdd 0 preamp
 xlatch outp outn 0 dec vdd 0 latch
