@@ -14,16 +14,16 @@ bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
 * trim inputs
 * Code 32 is held on the zero tap with the clock off, so no strobe falls in the
 * run. Each bit and then the half cell toggle away from mid-code at
-* 100 + 400 k ns and back 200 ns later, with the 0.5 ns edges of the logic's
+* 40 + 280 k ns and back 140 ns later, with the 0.5 ns edges of the logic's
 * bridges.
 vclk clk 0 0
-vt0 trim_in0 0 pwl(0 0 99.75n 0 100.25n {vdd} 299.75n {vdd} 300.25n 0)
-vt1 trim_in1 0 pwl(0 0 499.75n 0 500.25n {vdd} 699.75n {vdd} 700.25n 0)
-vt2 trim_in2 0 pwl(0 0 899.75n 0 900.25n {vdd} 1099.75n {vdd} 1100.25n 0)
-vt3 trim_in3 0 pwl(0 0 1299.75n 0 1300.25n {vdd} 1499.75n {vdd} 1500.25n 0)
-vt4 trim_in4 0 pwl(0 0 1699.75n 0 1700.25n {vdd} 1899.75n {vdd} 1900.25n 0)
-vt5 trim_in5 0 pwl(0 {vdd} 2099.75n {vdd} 2100.25n 0 2299.75n 0 2300.25n {vdd})
-vhalf half_in 0 pwl(0 0 2499.75n 0 2500.25n {vdd} 2699.75n {vdd} 2700.25n 0)
+vt0 trim_in0 0 pwl(0 0 39.75n 0 40.25n {vdd} 179.75n {vdd} 180.25n 0)
+vt1 trim_in1 0 pwl(0 0 319.75n 0 320.25n {vdd} 459.75n {vdd} 460.25n 0)
+vt2 trim_in2 0 pwl(0 0 599.75n 0 600.25n {vdd} 739.75n {vdd} 740.25n 0)
+vt3 trim_in3 0 pwl(0 0 879.75n 0 880.25n {vdd} 1019.75n {vdd} 1020.25n 0)
+vt4 trim_in4 0 pwl(0 0 1159.75n 0 1160.25n {vdd} 1299.75n {vdd} 1300.25n 0)
+vt5 trim_in5 0 pwl(0 {vdd} 1439.75n {vdd} 1440.25n 0 1579.75n 0 1580.25n {vdd})
+vhalf half_in 0 pwl(0 0 1719.75n 0 1720.25n {vdd} 1859.75n {vdd} 1860.25n 0)
 vsel sel_in 0 0
 
 * channel
@@ -51,13 +51,14 @@ cwoutn outn 0 10f
 
 .control
 save v(vdd) v(pd) v(out) i(vdac) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(half) v(dump) v(xdac.c5)
-tran 0.1n 2910n
+tran 0.1n 2000n
 
 * trim steps
 * The glitch is the charge drawn out of pd by the DAC beyond an ideal step
 * placed where the true switch drive crosses mid-supply. Settling is counted
 * from the input edge, as the logic sets it, until out stays within 1 mV of
-* its level before the next edge.
+* its level 120 to 135 ns after the edge. That level is read well past the
+* 76 ns allowed, so a slow settling still shows as one.
 let half_supply = v(vdd)[0] / 2
 let glitch_largest = 0
 let settling_longest = 0
@@ -65,12 +66,12 @@ let item = 0
 foreach name t0 t1 t2 t3 t4 t5 half
   let edge = 0
   while edge lt 2
-    let input_edge = 100e-9 + 400e-9 * item + 200e-9 * edge
+    let input_edge = 40e-9 + 280e-9 * item + 140e-9 * edge
     let search_start = input_edge - 1e-9
     let before_start = input_edge - 10e-9
     let area_start = input_edge - 2e-9
-    let level_start = input_edge + 180e-9
-    let window_end = input_edge + 195e-9
+    let level_start = input_edge + 120e-9
+    let window_end = input_edge + 135e-9
     meas tran drive_edge when v($name)=$&half_supply cross=1 from=$&search_start
     meas tran current_before avg i(vdac) from=$&before_start to=$&search_start
     meas tran current_after avg i(vdac) from=$&level_start to=$&window_end
@@ -108,10 +109,10 @@ foreach name t0 t1 t2 t3 t4 t5 half
 end
 
 * dump level and msb drain
-* The drain of bit 5 floats in the gap as the bit leaves the dump at 2300 ns.
+* The drain of bit 5 floats in the gap as the bit leaves the dump at 1580 ns.
 let dump_offset_mv = (v(dump)[0] - v(pd)[0]) * 1e3
-meas tran drain_before avg v(xdac.c5) from=2290n to=2299n
-meas tran drain_least min v(xdac.c5) from=2299n to=2310n
+meas tran drain_before avg v(xdac.c5) from=1570n to=1579n
+meas tran drain_least min v(xdac.c5) from=1579n to=1590n
 let drain_droop_mv = (drain_before - drain_least) * 1e3
 echo "dump_offset_mv = $&dump_offset_mv"
 echo "drain_droop_mv = $&drain_droop_mv"
