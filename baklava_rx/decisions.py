@@ -16,8 +16,9 @@ import numpy as np
 
 DECISION_FILE = "decisions.dat"
 HOLD_TIME = 40e-9
-# printed figures that are set by decisions alone
-COUNTED = ("trim_code", "misses", "function_ok", "det_held", "trip_ua", "residual_offset_ua")
+# printed figures that are set by decisions, including the offset bench's
+# search, whose levels follow det
+COUNTED = ("trim_code", "misses", "function_ok", "det_held", "search_ok", "trip_ua", "residual_offset_ua")
 FIGURE = re.compile(r"^([a-z0-9_]+) = (\S+)$")
 
 

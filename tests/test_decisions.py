@@ -51,6 +51,19 @@ def test_one_flipped_decision_is_named(bounded, tmp_path):
     assert "misses 0 against 1" in differences
 
 
+def test_search_figures_are_compared(tmp_path):
+    search = {"trim_code": 31, "det_held": 0, "search_ok": 1, "trip_ua": 1.08871, "residual_offset_ua": 0.080645}
+    bounded = run_folder(tmp_path / "bounded", [0, 0, 1, 0, 1, 1], {**search, "run_time_s": 100})
+    reference = run_folder(tmp_path / "reference", [0, 0, 1, 0, 1, 0],
+                           {**search, "search_ok": 0, "trip_ua": 1.10484, "residual_offset_ua": 0.096774,
+                            "run_time_s": 2500})
+    differences, _ = decisions.compare(bounded, reference)
+    assert "strobe 6: 1 against 0" in differences
+    assert "search_ok 1 against 0" in differences
+    assert "trip_ua 1.08871 against 1.10484" in differences
+    assert "residual_offset_ua 0.080645 against 0.096774" in differences
+
+
 def test_unfinished_run_fails(bounded, tmp_path):
     unfinished = run_folder(tmp_path / "unfinished", [0, 1, 0, 0, 1, 1, 0], {"trim_code": 31})
     with pytest.raises(decisions.DecisionError, match="did not finish"):
