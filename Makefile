@@ -33,7 +33,7 @@ signoff: build gds
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@started=$$(date +%s); for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in baklava_rx) jobs=5;; supply) jobs=3;; threshold|ambient) jobs=2;; *) jobs=1;; esac; \
+		case $$name in baklava_rx) jobs=5;; ambient) jobs=3;; supply) jobs=2;; *) jobs=1;; esac; \
 		{ $(TIME) -f '%e %U %S' -o $(SIGNOFF_LOGS)/$$name.time \
 			signoff run -j $$jobs $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \
