@@ -23,9 +23,12 @@ check: build test signoff
 test:
 	$(PYTHON) -m pytest -q tests
 
-# The configurations run side by side, each with cores in proportion to its
-# work, and their reports follow one another once all have ended. GNU time
-# gives each one's wall and CPU time, its simulators included.
+# The configurations run side by side with more jobs than cores, each in
+# proportion to its work, so that the cores stay busy until the last one ends.
+# signoff shares a configuration's jobs among its faults, so baklava_rx's nine
+# give each of its three faults three. Their reports follow one another once
+# all have ended, and GNU time gives each one's wall and CPU time, its
+# simulators included.
 SIGNOFF_LOGS := build/signoff-logs
 TIME := /usr/bin/time
 
@@ -33,7 +36,7 @@ signoff: build gds
 	@rm -rf $(SIGNOFF_LOGS) && mkdir -p $(SIGNOFF_LOGS)
 	@started=$$(date +%s); for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		case $$name in baklava_rx) jobs=5;; ambient) jobs=3;; supply) jobs=2;; *) jobs=1;; esac; \
+		case $$name in baklava_rx) jobs=9;; ambient|supply) jobs=3;; trim_switching) jobs=2;; *) jobs=1;; esac; \
 		{ $(TIME) -f '%e %U %S' -o $(SIGNOFF_LOGS)/$$name.time \
 			signoff run -j $$jobs $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 		  echo $$? > $(SIGNOFF_LOGS)/$$name.status; } & \

@@ -24,10 +24,12 @@ SOURCES = {
     ("baklava_rx", "flow"): "routed logic, OpenSTA at the Liberty corners",
     ("baklava_rx", None): "tia extracted, other blocks schematic",
     ("tia", None): "extracted layout of the tia alone",
-    ("threshold", None): "tia extracted, other blocks schematic",
+    ("threshold", None): "tia extracted, other blocks schematic, code 32 held by the bench",
     ("ambient", None): "tia extracted, other blocks schematic, co-simulated logic",
     ("supply", "supply_rejection"): "tia extracted, other blocks schematic, ac at the vdd pin",
+    ("supply", "supply"): "tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm, code 32 held by the bench",
     ("supply", None): "tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm",
+    ("trim_switching", "dump_buffer"): "tia extracted, other blocks schematic, ac",
     ("trim_switching", None): "tia extracted, other blocks schematic",
 }
 

@@ -363,18 +363,20 @@ It was not rerun.
 Reference runs at a 5 ps step
 -----------------------------
 
-The first reference runs of ``make reference`` stopped with "timestep too small" (a step of
-6e-24 s): the channel runs at the logic-clock edge of the fourth search bit, and the offset runs
-at the rising clk edge where the step grid's first corner fell on the clock's own corner. With a
-5 ps maximum step ngspice merges breakpoints only within 0.25 fs, so two sources' breakpoints at
-one time, or an event of the logic bridges, could leave such a step. The grid's corners now sit
-25 ps off those of clk, and the reference decks merge breakpoints within 10 fs (a trial with 10 fs
-passed the point where the default and 25 fs had stopped; the cause at the logic-clock edge was
-not found). With the final circuit the channel runs still stopped there at 5 ps, and ran through
-with the maximum step set to 4.9993 ps, which keeps the time points off the 1 ps grid of the
-co-simulated logic's events. That the grid is the cause is a guess that fits, not a finding. The offset reference runs were also killed for memory, because the offset bench saved
-every node at 1.1 million time points (about 10 GB each). The bench now saves the nodes that it
-measures.
+The first reference runs of ``make reference`` stopped with "timestep too small" (a step of 6e-24
+s): the channel runs at the logic-clock edge of the fourth search bit, and the offset runs at the
+rising clk edge where the step grid's first corner fell on the clock's own corner. With a 5 ps
+maximum step ngspice merges breakpoints only within 0.25 fs, so two sources' breakpoints at one
+time, or an event of the logic bridges, could leave such a step. The grid's corners now sit 25 ps
+off those of clk, and the reference decks merge breakpoints within 10 fs (a trial with 10 fs passed
+the point where the default and 25 fs had stopped; the cause at the logic-clock edge was not
+found). With the final circuit the channel runs still stopped there at 5 ps, and ran through with
+the maximum step set to 4.9993 ps, which keeps the time points off the 1 ps grid of the
+co-simulated logic's events. That the grid is the cause is a guess that fits, not a finding. The
+offset reference runs were also killed for memory, because the offset bench saved every node at 1.1
+million time points (about 10 GB each). The bench now saves the nodes that it measures.
+``make reference`` now asks for 4.9993 ps, and its runs of both benches at tt and ff_hot went
+through (design review, J1).
 
 Latch buffers after the step bound
 ----------------------------------
@@ -597,3 +599,144 @@ supply and overload benches passed their 10-minute limits at every corner withou
 clocked benches now have 20 to 40 minutes. The same run found the supply-filter fault's patch no
 longer applying, because the trim DAC's dump buffer had changed the wiring that it edits, and the
 patch was written again on the merged wiring.
+
+Sign-off over its time
+----------------------
+
+.ci/run on a clean clone took 3196 s against the 30 minutes aimed at, and the sign-off used
+about 237 CPU-minutes. The time went where the benches did work that their cases did not need.
+The supply and overload benches spent their first 1.26 us in a calibration that neither tests.
+The offset bench ran 15 times (five corners and ten mismatch samples) for 5.57 us each, 2.5 us of
+it a staircase of 25 strobes. The faults supply_filter_bypassed, overload_clamp_missing and
+dump_at_vdd reran 2 to 4 us transients at every corner. The supply filter's 64 decoupling
+transistors were 64 instances in every transient, and the trim switching configuration ran its
+five glitch runs on one core.
+
+The benches now do only what their cases need.
+
+* The supply filter's capacitors are one instance of the kit's nfet_01v8 with m=64. Their
+  mismatch does not matter, and the channel bench at tt went from 144 to 106 CPU seconds with the
+  same figures. The kit's mult parameter on that device only scales its mismatch (a test deck
+  drew a quarter of the current with mult=4 against m=4), and the kit's res_high_po subcircuits
+  reject m, so the filter's ten resistor units stay separate. With 63 instances fewer the kit
+  draws its mismatch in another order, so the ten fixed-seed samples of the offset rows are new
+  draws: the worst residual offset is 0.097 uA (sample 5) against 0.08 uA before, and the sigma
+  of the offset before trim 0.285 against 0.255 uA (signoff run of baklava_rx).
+* The offset bench sweeps the mid-code trip over 3 uA in 150 ns each way, and finds the threshold
+  after calibration by a binary search of the input current over 0.75 to 1.25 uA in steps of
+  0.016 uA. A bench source adds a fixed charge to a capacitor after each strobe, up or down by
+  det, and the deck checks every level against the decisions (search_ok). The run is 2.5 us.
+  The figures move by less than a step of either grid: residual offset 0.081, 0.097 and 0.000 uA
+  against 0.08, 0.1 and 0.00 uA at tt, ss_cold and ff_hot, offset before trim within 0.6 nA. A
+  second Icarus simulation in the same ngspice process, for a search in logic, stopped with "This
+  VVP simulation has already run and can not be reused", because the d_cosim shim loads libvvp
+  once a process, and whole_channel.inc fixes rx_cal's ports, so the search is a bench source.
+* The supply and overload benches hold code 32 on the threshold tap through the real drivers and
+  read the comparator directly. The supply bench keeps all twelve dips and runs 3.06 us, the
+  overload bench keeps the three amplitudes, the two dark strobes and the 2 uA pulse after each,
+  and runs 1.29 us.
+* supply_rejection is a binding row, at most 10 uA/V at 30 MHz, so that 10 mV of ripple there
+  moves the threshold by no more than the 0.1 uA of supply_threshold. The fault
+  supply_filter_bypassed now fails it on the ac bench (72.5 to 112.9 uA/V).
+* trim_glitch toggles its bits every 140 ns from 40 ns, reads each level 120 to 135 ns after its
+  edge, 44 ns past the settling limit, and runs 2.0 us. A new ac bench, dump_buffer, shows the
+  dump buffer's loop and the drains' move between dump and pd, and the fault dump_at_vdd fails
+  its dump_level row instead of the glitch row.
+* The configurations run side by side with cores by their work, and GNU time prints each one's
+  wall and CPU time.
+
+CPU seconds of one run at tt (signoff sim, tia extracted), each measured while other runs shared
+the machine, so that a row compares better within itself than with another row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transient before
+     - Transient now
+     - CPU before
+     - CPU now
+   * - channel
+     - 3.02 us
+     - 3.02 us
+     - 144 s
+     - 106 s
+   * - offset
+     - 5.57 us
+     - 2.50 us
+     - 186 s
+     - 101 s
+   * - supply
+     - 4.26 us
+     - 3.06 us
+     - 217 s
+     - 120 s
+   * - overload
+     - 2.92 us
+     - 1.29 us
+     - 133 s
+     - 48 s
+   * - trim_glitch
+     - 2.91 us
+     - 2.00 us
+     - 146 s
+     - 107 s
+   * - supply_clock
+     - 1.58 us
+     - 1.58 us
+     -
+     - 113 s
+   * - ambient
+     - 5.22 us
+     - 5.22 us
+     -
+     - 234 s
+   * - model
+     -
+     -
+     -
+     - 108 s
+   * - dump_buffer (ac)
+     -
+     -
+     -
+     - 10 s
+
+SIGNOFF_RUN_FIGURES
+
+Faults on the supply and overload benches
+-----------------------------------------
+
+With code 32 held on the threshold tap the supply bench reproduces the calibrated bench within
+about 1 nA at every lead (0.0535 uA at tt, 0.0496 uA at ss_cold, 0.0755 uA at ff_hot, against
+0.0531, 0.0499 and 0.0745 uA). The zero tap gave 0.0421 uA at ss_cold, so the tap matters and the
+threshold tap is the one held. The printed quiet_bounce_mv and bounce_mv come out 4 to 6 mV lower
+on the short bench at tt and ff_hot (16.9 against 13.0 mV at tt), with their lowest point at a
+falling clock edge where the step is not bounded. The cause was not found, and no row reads them.
+
+The short overload bench takes the dark level once, before the first pulse, because a window
+before the second and third pulses would begin 10 ns after the preceding 2 uA pulse. The recovery
+times equal those of the calibrating bench within 0.07 ns (41.4, 66.0 and 51.3 ns at tt, ss_cold
+and ff_hot). Without calibration the threshold sits at 1 uA plus the offset before trim, and a
+dark strobe leaves out 6.7 mV (ff_hot) to 11.6 mV (ss_cold) below the threshold tap, against 9.0
+to 11.3 mV after calibration. With the clamp left out, the dark strobe after the 200 uA pulse
+decides 1 at tt and ff_hot (37.6 mV above the tap at ff_hot), and recovery stretches to 144, 189
+and 73 ns at ss_cold, ss_hot and ff_cold.
+
+Glitch charge and the time step
+-------------------------------
+
+Bounding the step only around each DAC edge (0.2 ns breakpoints from 1 ns before to 9 or 40 ns
+after, 1 ns elsewhere) cut trim_glitch to a third of its CPU but moved the per-bit glitches by up
+to 0.3 fC (worst 1.97 against 1.65 fC at ss_cold), and so did a uniform 0.2 ns step. With no
+bound the worst read 4.25 fC. The bench keeps its 0.1 ns step over the whole run. Finer steps
+show that the 0.1 ns figures themselves carry a few tenths of a fC of step error: bit 5 turning
+off reads 1.94 fC at 0.1 ns and 1.66 to 1.75 fC at 0.02 to 0.005 ns, and turning on -0.38
+against -1.13 to -1.17 fC (bit 5 alone at ss_cold, tia extracted). The worst stays under 3 fC at
+every step tried. This stands in the pending list (trim_glitch_step).
+
+The dump buffer's loop runs only through nodes inside the trim DAC, so no bench could break it.
+The buffer's sense input is now a pin of its own (dump_sense), joined to dump at every instance,
+and dump_buffer breaks the loop there by Tian's two-injection method. A row on the dump node
+itself would not catch the dump switches at vdd, because the buffer still holds its own node at
+the zero tap then, so dump_level reads the units' drains between code 0 and code 63.

@@ -101,17 +101,18 @@ Findings
    * - R8
      - The CPU estimate left out the reruns of the faults and costed the offset bench too low.
      - minor
-     - The ramp runs from 0.75 to 1.25 uA, each whole-channel bench is held to its minutes at tt
-       before CI takes it, and the CPU table counts the reruns.
-     - .ci/run prints its wall time. At tt the channel bench takes 75 s of CPU against 3
-       minutes and the offset bench, with its mid-code sweep, 111 s against 4 minutes (design
-       notes).
+     - The threshold is searched over 0.75 to 1.25 uA, each whole-channel bench is held to its
+       minutes at tt before CI takes it, and the CPU table counts the reruns.
+     - .ci/run prints its wall time and each sign-off configuration's wall and CPU time. The
+       offset bench now finds the threshold by a binary search of the input in five strobes,
+       in 2.5 us and about 100 s of CPU at tt (design notes, sign-off over its time).
    * - C1
      - A threshold that calibrates too low (0.60 uA) already trips at the first ramp step of
        0.75 uA, and the bench reads it as an error of 0.24 uA, which passes.
      - serious
      - The offset bench holds 0.75 uA for two strobes and requires det = 0 at the strobe at
-       1450 ns before the ramp starts. Otherwise it prints no figure, so the row fails.
+       1450 ns before the threshold search starts. Otherwise it prints no figure, so the row
+       fails.
      - residual_offset and residual_offset_mismatch (signoff run). With 0.4 uA added to the
        input after calibration, so that the threshold sits at 0.6 uA, det is 1 at the held
        level and the bench prints no figure (make review, offset_low_threshold).
@@ -392,14 +393,17 @@ bench run on the design as signed off.
        rising clk edge to 2.5 ns after it, so the step is 20 ps or less through each
        regeneration window. The latch keeps its output buffers (design notes).
      - ``make reference`` (tia extracted) runs channel and offset at tt and ff_hot as they stand
-       and with a 5 ps maximum step. The bounded channel runs took 263 s (tt) and 350 s (ff_hot)
-       beside other runs. The 5 ps runs stopped at 0.96 us with a time step too small at a
-       logic-clock edge (design notes). The same channel decks with the maximum step set by hand
-       to 4.9993 ps ran through in 3564 and 3582 s, and all 30 decisions, the trim codes (31 and
-       30), misses (0) and function (1) equal the bounded runs at tt and ff_hot. The offset
-       bench has not been compared (pending, decision_reference). With the buffers taken out,
-       the latch repeats 19 of 19 decisions at 0.1 mV, at the bound and at 5 ps alike (make
-       latch_history, schematic).
+       and with a maximum step of 4.9993 ps throughout (5 ps stopped at a logic-clock edge with a
+       time step too small, design notes). Channel: all 30 decisions, the trim codes (31 and
+       30), misses (0) and function (1) equal the bounded runs at tt and ff_hot, which took 140
+       and 132 s against 3201 and 3217 s at the fine step. Offset: all 20 decisions, the trim
+       codes (31 and 30), the held level, the levels of the bench's search, the trip (1.0887 and
+       1.0081 uA) and the residual offset (0.081 and 0.000 uA) equal, 111 and 110 s against 2989
+       and 2993 s. Both pairs ran before the trim DAC's sense pin was brought out (design notes,
+       glitch charge and the time step), which joins the same node, and the channel at tt gives
+       the same code, calibration time, supply current and detection delay on the final netlist
+       (signoff sim of channel). With the buffers taken out, the latch repeats 19 of 19
+       decisions at 0.1 mV, at the bound and at 5 ps alike (make latch_history, schematic).
    * - J2
      - A 200 uA, 50 ns photocurrent pulse, as a near target or a retro-reflector gives, rails out
        at 1.79 V and pulls pd to 0.02 V at tt (below vss at ss), which cuts M1 and Mz off and
@@ -415,10 +419,12 @@ bench run on the design as signed off.
        n1 within a threshold of out, so the second stage cannot wind n1 down to vss. The
        clamp passes under 1 nA at 50 mV at ff_hot, so it does not conduct at the threshold. It
        is drawn in the tia cell.
-     - overload_decisions and overload_recovery at every corner (threshold run): no wrong
-       decision, and out is back within 5 mV of its dark level 41 (tt), 63 (ss_cold), 54
-       (ss_hot), 43 (ff_cold) and 51 ns (ff_hot) after the worst pulse, against the 70 ns that a
-       pulse at the early end of the window leaves to the next strobe. With the pulses leading
+     - overload_decisions and overload_recovery at every corner (threshold run, with the bench
+       holding code 32 on the threshold tap since the sign-off was brought inside its time,
+       design notes): no wrong decision, and out is back within 5 mV of its dark level 41.4
+       (tt), 66.0 (ss_cold), 56.4 (ss_hot), 41.8 (ff_cold) and 51.3 ns (ff_hot) after the worst
+       pulse, against the 70 ns that a pulse at the early end of the window leaves to the next
+       strobe. With the pulses leading
        by 20 or 45 ns instead of 35 ns, no decision is wrong at any corner (signoff sim of
        overload with lead=20n and lead=45n). Through the 200 uA pulse the peak of out stays 0.07
        to 0.52 V below vdd, and pd ends the pulse 0.24 V below the zero tap at ss_cold and within
@@ -427,7 +433,8 @@ bench run on the design as signed off.
        from 0.43 to 0.71 V at dark to 0.25 to 0.55 V, so at ss, where out still comes within
        0.08 V of vdd, the loop is held rather than linear. The planted fault
        overload_clamp_missing, the clamp left out of the schematic and the layout, fails
-       overload_decisions. With the clamp drawn (signoff sim, extracted): transimpedance 78.62
+       overload_decisions at tt and ff_hot, where the dark strobe after the 200 uA pulse
+       decides 1 (signoff run of threshold with --only faults on the short bench). With the clamp drawn (signoff sim, extracted): transimpedance 78.62
        to 81.44 dBohm, bandwidth at least 23.9 MHz (ss_hot) and 30.9 MHz at tt, phase margin at
        least 55.5 deg (ff_hot), noise at most 18.0 nA (ff_hot, 105 C). At tt and ff_hot the
        channel calibrates in 1.17 us and detects every pulse, the supply current is 0.566 mA at
@@ -448,8 +455,11 @@ bench run on the design as signed off.
        wire estimates), which widens the pending sf cold case.
      - supply_threshold at every corner: 0.052 (tt), 0.049 (ss_cold), 0.055 (ss_hot), 0.062
        (ff_cold) and 0.073 uA (ff_hot) against 0.1 uA, edges swept from 50 ns before the strobe
-       to the strobe (supply run, extracted). The fault supply_filter_bypassed puts the blocks
-       back on vdd and fails the row at every corner. Rejection at 30 MHz 4.7 to 6.3 uA/V (supply_rejection).
+       to the strobe (supply run, extracted, before the bench held its code; the held code gives
+       0.0535, 0.0496, 0.0562, 0.0614 and 0.0755 uA). supply_rejection is a row of the
+       project's own, at most 10 uA/V at 30 MHz: 4.95 (ss_cold) to 6.81 uA/V (ff_hot). The fault
+       supply_filter_bypassed puts the blocks back on vdd and fails it at every corner, 72.5 to
+       112.9 uA/V, on the ac bench.
        Under dips from 50 ns before to 20 ns after the strobe the logic-clock delay moves by at
        most 0.47 ns (ss_cold), clk_logic keeps one edge a strobe, and the decision leads it by
        at least 9.5 ns (ff_cold, least delay 9.86 ns against the 9.9 ns that the logic's
@@ -485,8 +495,12 @@ bench run on the design as signed off.
      - trim_glitch_charge (at most 3 fC) and trim_settling (at most 76 ns) at every corner:
        largest glitch 0.42, 1.74, 0.82, 0.70 and 0.80 fC and settling 35.0, 41.3, 45.1, 27.1 and
        45.4 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot (signoff run of the trim switching
-       configuration, extracted). The planted fault with the dump switches back at vdd is caught
-       by trim_glitch_charge at tt, ff_cold and ff_hot (13.6 fC at ff_hot).
+       configuration, extracted), and 0.53, 1.97, 0.86, 0.62 and 0.74 fC and 36.6, 43.1, 47.0,
+       28.4 and 45.3 ns on the shorter bench with the dump buffer's sense pin. The dump buffer's
+       own bench (dump_buffer, ac) gives a loop margin of 63.5 (ff_hot, code 63) to 89.1 deg
+       (ss_cold, code 0) against 50 deg, and the units' drains move by 0.11 to 3.67 mV between
+       the dump and pd against 10 mV (dump_level). The planted fault with the dump switches back
+       at vdd fails dump_level at every corner, 31.4 (ss_cold) to 510.7 mV (ff_hot).
 
 The glitch of J5 is the net charge that the DAC draws out of pd beyond an ideal step placed
 where the switch drive crosses mid-supply, read through a meter in series with the DAC's output.

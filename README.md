@@ -74,16 +74,16 @@ From `signoff run signoff/baklava_rx.toml`:
 | bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 30.8 | 30.8 (tt) | MHz | tia extracted, other blocks schematic |
 | phase_margin: phase margin of the transimpedance loop | at least 50 deg | 72.6 | 55.6 (ff_hot) | deg | tia extracted, other blocks schematic |
 | noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.7 | 18 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
-| residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.08 | 0.1 (ss_cold) | uA | tia extracted, other blocks schematic |
-| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.08 (tt sample 1) | uA | tia extracted, other blocks schematic |
-| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0334 | -0.268 (ff_hot) to 0.0555 (ss_cold) | uA | tia extracted, other blocks schematic |
-| offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.255 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
+| residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.0806 | 0.0968 (ss_cold) | uA | tia extracted, other blocks schematic |
+| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.0968 (tt sample 5) | uA | tia extracted, other blocks schematic |
+| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0337 | -0.267 (ff_hot) to 0.0558 (ss_cold) | uA | tia extracted, other blocks schematic |
+| offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.285 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
 | calibration_time: from enable rising to the done flag, whole channel with the logic co-simulated | at most 1.5 us | 1.16 | 1.17 (ss_cold) | us | tia extracted, other blocks schematic |
 | supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.582 | 0.582 (tt) | mA | tia extracted, other blocks schematic |
 | function_typical: 1 when the channel calibrates, detects a 2 uA 50 ns pulse and makes no decision on dark input | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | function: function_typical at every corner | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | detection_delay: from the input pulse edge to the comparator decision, printed only | printed only | 45.5 | 45.3 (ff_cold) to 45.9 (ss_hot) | ns | tia extracted, other blocks schematic |
-| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 4.43 | 5.02 (ff_cold) | % | model, parameters from block simulations with the tia extracted |
+| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 4.39 | 5.03 (ff_cold) | % | model, parameters from block simulations with the tia extracted |
 | calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 100 | 99.2 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
 | logic_bench: logic bench | at most 0 |  | 0 (one run) |  | RTL in Icarus |
 | logic_reset: outputs that are unknown after reset in Icarus | at most 0 |  | 0 (one run) |  | RTL in Icarus |
@@ -101,8 +101,8 @@ From `signoff run signoff/threshold.toml`:
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
-| overload_decisions: wrong decisions around 50, 100 and 200 uA pulses of 50 ns leading their strobes by 35 ns: that strobe decides 1, the next two dark strobes 0 and a following 2 uA pulse 1 | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic |
-| overload_recovery: from the end of a 50, 100 or 200 uA pulse until out stays within 5 mV (0.5 uA) of its dark level, worst of the three, against the 70 ns that a pulse leading by 20 ns leaves to the next strobe | at most 70 ns | 41.4 | 66 (ss_cold) | ns | tia extracted, other blocks schematic |
+| overload_decisions: wrong decisions around 50, 100 and 200 uA pulses of 50 ns leading their strobes by 35 ns: that strobe decides 1, the next two dark strobes 0 and a following 2 uA pulse 1 | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic, code 32 held by the bench |
+| overload_recovery: from the end of a 50, 100 or 200 uA pulse until out stays within 5 mV (0.5 uA) of its dark level, worst of the three, against the 70 ns that a pulse leading by 20 ns leaves to the next strobe | at most 70 ns | 41.4 | 66 (ss_cold) | ns | tia extracted, other blocks schematic, code 32 held by the bench |
 
 From `signoff run signoff/ambient.toml`:
 
@@ -118,8 +118,8 @@ From `signoff run signoff/supply.toml`:
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
-| supply_rejection: input-referred shift of the decision per volt of vdd at 30 MHz, threshold tap selected, printed only | printed only |  | 4.94 (ss_cold) to 6.81 (ff_hot) | uA/V | tia extracted, other blocks schematic, ac at the vdd pin |
-| supply_threshold: largest input-referred threshold shift at a strobe under a 20 mV board supply dip through 1 nH and 0.5 ohm, edges 0 to 50 ns before the strobe | at most 0.1 uA | 0.0531 | 0.0745 (ff_hot) | uA | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+| supply_rejection: input-referred shift of the decision per volt of vdd at 30 MHz with the threshold tap selected, bounded so that 10 mV of vdd ripple at 30 MHz moves the threshold by no more than the 0.1 uA of supply_threshold | at most 10 uA/V | 5.77 | 6.81 (ff_hot) | uA/V | tia extracted, other blocks schematic, ac at the vdd pin |
+| supply_threshold: largest input-referred threshold shift at a strobe under a 20 mV board supply dip through 1 nH and 0.5 ohm, edges 0 to 50 ns before the strobe | at most 0.1 uA | 0.0535 | 0.0755 (ff_hot) | uA | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm, code 32 held by the bench |
 | supply_clock_margin: least logic-clock delay less the longest decision time, under 20 mV supply dips from 50 ns before to 20 ns after the strobe; the logic's constraints keep 2.4 ns | at least 2.4 ns | 13.8 | 9.49 (ff_cold) | ns | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
 | supply_clock_edges: clk_logic rising edges other than one for each strobe, under the same dips | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
 
@@ -127,8 +127,10 @@ From `signoff run signoff/trim_switching.toml`:
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
-| trim_glitch_charge: largest net glitch charge into pd when one trim bit or the half cell turns on or off around mid-code | at most 3 fC | 0.533 | 1.97 (ss_cold) | fC | tia extracted, other blocks schematic |
+| trim_glitch_charge: largest net glitch charge into pd when one trim bit or the half cell turns on or off around mid-code | at most 3 fC | 0.535 | 1.97 (ss_cold) | fC | tia extracted, other blocks schematic |
 | trim_settling: longest time from a trim input edge until out stays within 1 mV of its final value | at most 76 ns | 36.6 | 47 (ss_hot) | ns | tia extracted, other blocks schematic |
+| dump_buffer_margin: phase margin of the trim DAC's dump buffer loop in the channel, worse of codes 0 and 63 | at least 50 deg | 67.8 | 63.5 (ff_hot) | deg | tia extracted, other blocks schematic, ac |
+| dump_level: largest move of a unit's drain between the dump (code 0) and pd (code 63) at the operating point, which sends its charge through pd as the bit steers. 10 mV is under three times the widest spread over the corners (3.7 mV at ff_hot) | at most 10 mV | 1.27 | 3.67 (ff_hot) | mV | tia extracted, other blocks schematic, ac |
 <!-- end of results table -->
 
 Every row of the specification and every row of the project's own is met at every corner, and
@@ -140,9 +142,10 @@ Mz shorted against the 45 deg aimed at (35.0 deg at best with twice the second-s
 and at the sf skew, -40 C, 1.62 V, outside the sign-off corners, the replica runs out of headroom
 and the loop has 38.2 deg, or 21.5 deg behind the supply filter (a hand run of the same deck). The
 datasheet lists them under open items. signoff/pending also lists the blocks not drawn yet
-(preamp, latch, trim_dac and the supply filter), the offset bench's decisions not yet compared
-with a run at a 5 ps step (the channel's equal theirs at tt and ff_hot, `make reference` with the
-step set to 4.9993 ps by hand), and the CI time.
+(preamp, latch, trim_dac and the supply filter) and the time-step error of the trim DAC's glitch
+charge (a few tenths of a fC, inside its 3 fC limit at every step tried). Every decision of the
+channel and offset benches equals a run at a 4.9993 ps maximum step at tt and ff_hot (`make
+reference`, design review J1).
 
 ## Blocks
 
@@ -181,7 +184,7 @@ make model    # the model bench at the five corners
 make logic    # rx_cal's self-checking bench and reset test in Icarus
 make flow     # rx_cal placed and routed by the stock OpenROAD flow, and timed
 make check    # Python tests and signoff run on every configuration in signoff/
-make reference       # channel and offset at tt and ff_hot against a 5 ps maximum step
+make reference       # channel and offset at tt and ff_hot against a 4.9993 ps maximum step
 make drift           # threshold at 105 C with codes found at -40 C and 27 C
 make window          # detection window against pulse lead and amplitude
 make latch_history   # latch with and without its output buffers, near-zero input
@@ -193,13 +196,14 @@ signoff/tia.toml the drawn tia alone (drc, lvs, extraction and its transimpedanc
 project's own beyond the specification, with limits of their own, are in signoff/threshold.toml
 (recovery from overload pulses), signoff/ambient.toml (calibration under ambient light,
 recalibration and the trim range), signoff/supply.toml (the channel under a 20 mV supply
-disturbance with vdd fed through a package) and signoff/trim_switching.toml (glitch charge into pd
-and settling of out after each DAC step). Planted faults (tests/faults/) are patches that signoff
+disturbance with vdd fed through a package, and its supply rejection) and
+signoff/trim_switching.toml (glitch charge into pd and settling of out after each DAC step, and
+the loop and level of the DAC's dump buffer). Planted faults (tests/faults/) are patches that signoff
 applies to a copy of the project: Rf drawn with five units (caught by transimpedance), the gate of
 Mz on the wrong node of its replica stack (caught by phase_margin and, in a second entry, by
 model_bandwidth), a via left out of the layout (lvs), a search that drops its last decision
 (logic_bench), the overload clamp left out (overload_decisions), the blocks fed from vdd past the
-supply filter (supply_threshold) and the DAC's dump switches back at vdd (trim_glitch_charge).
+supply filter (supply_rejection) and the DAC's dump switches back at vdd (dump_level).
 `make datasheet` writes the results table
 and the curves of the datasheet from the run folders that `make check` leaves.
 

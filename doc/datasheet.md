@@ -141,16 +141,16 @@ From `signoff run signoff/baklava_rx.toml`:
 | bandwidth_typical: bandwidth typical | at least 30 MHz (stretch) | 30.8 | 30.8 (tt) | MHz | tia extracted, other blocks schematic |
 | phase_margin: phase margin of the transimpedance loop | at least 50 deg | 72.6 | 55.6 (ff_hot) | deg | tia extracted, other blocks schematic |
 | noise: input-referred rms current noise from 1 kHz to 20 MHz, estimated from .noise | at most 20 nA | 17.7 | 18 (ff_hot temp=105) | nA | tia extracted, other blocks schematic |
-| residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.08 | 0.1 (ss_cold) | uA | tia extracted, other blocks schematic |
-| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.08 (tt sample 1) | uA | tia extracted, other blocks schematic |
-| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0334 | -0.268 (ff_hot) to 0.0555 (ss_cold) | uA | tia extracted, other blocks schematic |
-| offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.255 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
+| residual_offset: magnitude of the decision threshold error after calibration, input-referred, whole channel | at most 0.25 uA | 0.0806 | 0.0968 (ss_cold) | uA | tia extracted, other blocks schematic |
+| residual_offset_mismatch: residual_offset over fixed-seed mismatch samples at the typical corner | at most 0.25 uA |  | 0.0968 (tt sample 5) | uA | tia extracted, other blocks schematic |
+| offset_before_trim: decision offset with the trim DAC at mid-scale, printed only | printed only | 0.0337 | -0.267 (ff_hot) to 0.0558 (ss_cold) | uA | tia extracted, other blocks schematic |
+| offset_before_trim_sigma: spread of the offset before trim over mismatch, printed only | printed only |  | 0.285 (tt, sigma of 10 samples) | uA | tia extracted, other blocks schematic |
 | calibration_time: from enable rising to the done flag, whole channel with the logic co-simulated | at most 1.5 us | 1.16 | 1.17 (ss_cold) | us | tia extracted, other blocks schematic |
 | supply_current: mean supply current of the analog channel after calibration, from a transient | at most 0.8 mA | 0.582 | 0.582 (tt) | mA | tia extracted, other blocks schematic |
 | function_typical: 1 when the channel calibrates, detects a 2 uA 50 ns pulse and makes no decision on dark input | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | function: function_typical at every corner | at least 1 | 1 | 1 (tt) |  | tia extracted, other blocks schematic |
 | detection_delay: from the input pulse edge to the comparator decision, printed only | printed only | 45.5 | 45.3 (ff_cold) to 45.9 (ss_hot) | ns | tia extracted, other blocks schematic |
-| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 4.43 | 5.02 (ff_cold) | % | model, parameters from block simulations with the tia extracted |
+| model_bandwidth: magnitude of the model's bandwidth error against the transistors at the same corner | at most 10 % | 4.39 | 5.03 (ff_cold) | % | model, parameters from block simulations with the tia extracted |
 | calibration_yield: share of 500 model draws whose residual offset is within 0.25 uA | at least 99 % (stretch) | 100 | 99.2 (ff_hot) | % | model, parameters from block simulations with the tia extracted |
 | logic_bench: logic bench | at most 0 |  | 0 (one run) |  | RTL in Icarus |
 | logic_reset: outputs that are unknown after reset in Icarus | at most 0 |  | 0 (one run) |  | RTL in Icarus |
@@ -168,8 +168,8 @@ From `signoff run signoff/threshold.toml`:
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
-| overload_decisions: wrong decisions around 50, 100 and 200 uA pulses of 50 ns leading their strobes by 35 ns: that strobe decides 1, the next two dark strobes 0 and a following 2 uA pulse 1 | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic |
-| overload_recovery: from the end of a 50, 100 or 200 uA pulse until out stays within 5 mV (0.5 uA) of its dark level, worst of the three, against the 70 ns that a pulse leading by 20 ns leaves to the next strobe | at most 70 ns | 41.4 | 66 (ss_cold) | ns | tia extracted, other blocks schematic |
+| overload_decisions: wrong decisions around 50, 100 and 200 uA pulses of 50 ns leading their strobes by 35 ns: that strobe decides 1, the next two dark strobes 0 and a following 2 uA pulse 1 | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic, code 32 held by the bench |
+| overload_recovery: from the end of a 50, 100 or 200 uA pulse until out stays within 5 mV (0.5 uA) of its dark level, worst of the three, against the 70 ns that a pulse leading by 20 ns leaves to the next strobe | at most 70 ns | 41.4 | 66 (ss_cold) | ns | tia extracted, other blocks schematic, code 32 held by the bench |
 
 From `signoff run signoff/ambient.toml`:
 
@@ -185,8 +185,8 @@ From `signoff run signoff/supply.toml`:
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
-| supply_rejection: input-referred shift of the decision per volt of vdd at 30 MHz, threshold tap selected, printed only | printed only |  | 4.94 (ss_cold) to 6.81 (ff_hot) | uA/V | tia extracted, other blocks schematic, ac at the vdd pin |
-| supply_threshold: largest input-referred threshold shift at a strobe under a 20 mV board supply dip through 1 nH and 0.5 ohm, edges 0 to 50 ns before the strobe | at most 0.1 uA | 0.0531 | 0.0745 (ff_hot) | uA | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
+| supply_rejection: input-referred shift of the decision per volt of vdd at 30 MHz with the threshold tap selected, bounded so that 10 mV of vdd ripple at 30 MHz moves the threshold by no more than the 0.1 uA of supply_threshold | at most 10 uA/V | 5.77 | 6.81 (ff_hot) | uA/V | tia extracted, other blocks schematic, ac at the vdd pin |
+| supply_threshold: largest input-referred threshold shift at a strobe under a 20 mV board supply dip through 1 nH and 0.5 ohm, edges 0 to 50 ns before the strobe | at most 0.1 uA | 0.0535 | 0.0755 (ff_hot) | uA | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm, code 32 held by the bench |
 | supply_clock_margin: least logic-clock delay less the longest decision time, under 20 mV supply dips from 50 ns before to 20 ns after the strobe; the logic's constraints keep 2.4 ns | at least 2.4 ns | 13.8 | 9.49 (ff_cold) | ns | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
 | supply_clock_edges: clk_logic rising edges other than one for each strobe, under the same dips | at most 0 | 0 | 0 (tt) |  | tia extracted, other blocks schematic, vdd through 1 nH and 0.5 ohm |
 
@@ -194,8 +194,10 @@ From `signoff run signoff/trim_switching.toml`:
 
 | Row | Limit | Typical (tt) | Worst (where) | Unit | Source |
 |---|---|---|---|---|---|
-| trim_glitch_charge: largest net glitch charge into pd when one trim bit or the half cell turns on or off around mid-code | at most 3 fC | 0.533 | 1.97 (ss_cold) | fC | tia extracted, other blocks schematic |
+| trim_glitch_charge: largest net glitch charge into pd when one trim bit or the half cell turns on or off around mid-code | at most 3 fC | 0.535 | 1.97 (ss_cold) | fC | tia extracted, other blocks schematic |
 | trim_settling: longest time from a trim input edge until out stays within 1 mV of its final value | at most 76 ns | 36.6 | 47 (ss_hot) | ns | tia extracted, other blocks schematic |
+| dump_buffer_margin: phase margin of the trim DAC's dump buffer loop in the channel, worse of codes 0 and 63 | at least 50 deg | 67.8 | 63.5 (ff_hot) | deg | tia extracted, other blocks schematic, ac |
+| dump_level: largest move of a unit's drain between the dump (code 0) and pd (code 63) at the operating point, which sends its charge through pd as the bit steers. 10 mV is under three times the widest spread over the corners (3.7 mV at ff_hot) | at most 10 mV | 1.27 | 3.67 (ff_hot) | mV | tia extracted, other blocks schematic, ac |
 <!-- end of results table -->
 
 The noise row is an estimate from .noise at the preamp's differential output with the threshold
@@ -235,9 +237,12 @@ The bias, the amplifier, the trim DAC and the switch drivers run from an on-chip
 101 ohm and 1 nF (pole near 1.6 MHz, 37 mV of drop at tt). Without it the amplifier output
 follows vdd above a few MHz while the taps are referred to vss. With vdd fed through 1 nH and
 0.5 ohm, a 20 mV dip of the board supply whose edges come 0 to 50 ns before a strobe moves the
-threshold by at most 0.052 uA at tt and 0.073 uA at ff_hot, against 1.37 uA at tt and 1.66 uA
-at ff_cold with the blocks fed from vdd itself (`signoff run signoff/supply.toml`, supply and its
-fault supply_filter_bypassed, tia extracted). The logic current is modelled as 0.72 pC drawn on
+threshold by at most 0.054 uA at tt and 0.075 uA at ff_hot (`signoff run signoff/supply.toml`,
+supply, tia extracted), against 1.37 uA at tt and 1.66 uA at ff_cold with the blocks fed from
+vdd itself (the same bench before the filter was added, design review J3). The rejection from vdd
+to the decision at 30 MHz is 4.95 to 6.81 uA/V over the corners, within the 10 uA/V of the
+supply_rejection row, against 72.5 to 112.9 uA/V with the blocks on vdd (its fault
+supply_filter_bypassed). The logic current is modelled as 0.72 pC drawn on
 each rising clk_logic edge, from the routed block's power report. Under dips from 50 ns before
 to 20 ns after the strobe the logic-clock delay moves by at most 0.47 ns, clk_logic keeps one
 edge for each strobe, and the decision leads it by at least 9.5 ns (ff_cold, supply_clock). The
@@ -316,6 +321,11 @@ each after three recorded attempts of `make review` that leave it out of reach:
 | 50 deg at the sf skew, -40 C, 1.62 V, outside the sign-off corners | 38.2 deg (schematic), 21.5 deg behind the supply filter (schematic), least 28.3 deg over 40 mismatch draws without the filter (extracted) | the replica sink leaves saturation there, the filter's 37 mV drop takes it further, and the stack changes that free it starve Mz of overdrive |
 
 The figures are from the recorded runs in the design review.
+
+The glitch charge of trim_glitch_charge carries a few tenths of a fC of time-step error at the
+bench's 0.1 ns maximum step: bit 5 at ss_cold reads 1.94 fC turning off at 0.1 ns and 1.66 to
+1.75 fC at 0.02 to 0.005 ns (scratch copies of the bench, tia extracted). Every step tried keeps
+it within the 3 fC limit, and the item stands in signoff/pending.
 
 ## Layout
 
