@@ -603,8 +603,8 @@ patch was written again on the merged wiring.
 Sign-off over its time
 ----------------------
 
-.ci/run on a clean clone took 3196 s against the 30 minutes aimed at, and the sign-off used
-about 237 CPU-minutes. The time went where the benches did work that their cases did not need.
+.ci/run on a clean clone of commit 0b5b804 took 3196 s against the 30 minutes aimed at, and a
+repeat of that run 2843 s with 237 CPU-minutes of user time. The time went where the benches did work that their cases did not need.
 The supply and overload benches spent their first 1.26 us in a calibration that neither tests.
 The offset bench ran 15 times (five corners and ten mismatch samples) for 5.57 us each, 2.5 us of
 it a staircase of 25 strobes. The faults supply_filter_bypassed, overload_clamp_missing and
@@ -702,7 +702,45 @@ the machine, so that a row compares better within itself than with another row:
      -
      - 10 s
 
-SIGNOFF_RUN_FIGURES
+.ci/run on a clean clone with an empty HOME then took 1541 s, the sign-off 1537 s of wall time
+and 127.8 CPU-minutes, with baklava_rx on five jobs (commit 4ab66fb). baklava_rx set the
+critical path: its spec checks ended after 898 s, and signoff then ran its three faults side by
+side with a fifth of its jobs each, so the model fault ran its five corners one after another for
+another 638 s while the other configurations had ended. With nine jobs for baklava_rx, three for
+ambient and supply and two for trim_switching (19 for 8 cores), .ci/run took 1244 s (commit
+20ff053):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Configuration
+     - Wall
+     - CPU
+   * - baklava_rx
+     - 1240 s
+     - 4343 s
+   * - supply
+     - 1145 s
+     - 1587 s
+   * - threshold
+     - 1126 s
+     - 578 s
+   * - ambient
+     - 1102 s
+     - 1438 s
+   * - trim_switching
+     - 1052 s
+     - 910 s
+   * - tia
+     - 145 s
+     - 59 s
+   * - sign-off
+     - 1241 s
+     - 8915 s (148.6 CPU-minutes)
+
+The configurations now end within 200 s of one another. The same work took 16 % more CPU time
+with 19 runs on 8 cores than with 13, because runs that share a core also share its caches, so
+the CPU figure of a run depends on how many ran beside it.
 
 Faults on the supply and overload benches
 -----------------------------------------

@@ -216,7 +216,9 @@ The project needs ngspice (with d_cosim and the Icarus interface), Icarus Verilo
 OpenROAD with its flow scripts under `$FLOW_HOME`, the SKY130 PDK
 under `$PDK_ROOT`, Python 3 with the packages in requirements.txt, and `signoff`, the project's
 sign-off tool. The last line that `signoff run` prints is its verdict, and only SIGNOFF PASS is
-signed off. CI runs `.ci/run`, which installs what it uses and runs `make` and then `make check`.
-Its last run on a clean clone took 3196 s with the six configurations side by side (baklava_rx
-2916 s, trim_switching 3036 s, supply 2426 s, threshold 2152 s, ambient 2000 s, tia 155 s), beside
-two reference runs of the channel, against the 30 minutes aimed at (pending, ci_time).
+signed off. CI runs `.ci/run`, which installs what it uses, runs `make check`, and runs `make` on
+a clean copy of the commit beside it. It prints each sign-off configuration's wall and CPU time
+and their sum. Its last run on a clean clone with an empty HOME took 1244 s on 8 cores, the
+sign-off 1241 s of wall time and 148.6 CPU-minutes with the six configurations side by side
+(baklava_rx 1240 s, supply 1145 s, threshold 1126 s, ambient 1102 s, trim_switching 1052 s, tia
+145 s), inside the 30 minutes aimed at.
