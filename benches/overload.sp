@@ -3,7 +3,6 @@ overload: 50, 100 and 200 uA pulses of 50 ns, each followed by dark strobes and 
 .param start_delay=0 lead=35n band=5m
 .csparam lead={lead}
 .csparam band={band}
-.option num_threads=1
 .include "$ROOT/benches/step_grid.inc"
 
 * supply
@@ -11,36 +10,11 @@ vsupply vdd 0 {vdd}
 iref vdd iref 10u
 rref vdd iref 100meg
 
-* clock
-vclk clk_source 0 pulse(0 {vdd} {start_delay + 49.5n} 1n 1n 49n 100n)
-rclk clk_source clk 50
-
-* photodiode
-cpd pd 0 1.5p
-bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
-
-* static logic inputs, trim code 32 on the threshold tap
-* The bench tests recovery, not the search, so it holds mid-scale through the
-* switch drivers and reads the comparator at dec_logic. The threshold then sits
-* at 1 uA plus the offset before trim (-0.27 to +0.06 uA over the corners, dark
-* current included) rather than at 1 uA. At a dark strobe out stays 6.7 mV
-* (ff_hot) to 11.6 mV (ss_cold) below the threshold tap, against 9.0 to 11.3 mV
-* after calibration, and dark_excess_mv prints what is left of that after each
-* overload.
-vt0 trim_in0 0 0
-vt1 trim_in1 0 0
-vt2 trim_in2 0 0
-vt3 trim_in3 0 0
-vt4 trim_in4 0 0
-vt5 trim_in5 0 {vdd}
-vhalf half_in 0 0
-vsel sel_in 0 {vdd}
-
-xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
-
-* logic inputs
-cclock_bridge clk_logic 0 10f
-cdecision_bridge dec_logic 0 10f
+* held code
+* At a dark strobe out stays 6.7 mV (ff_hot) to 11.6 mV (ss_cold) below the
+* threshold tap with code 32, against 9.0 to 11.3 mV after calibration, and
+* dark_excess_mv prints what is left of that after each overload.
+.include "$ROOT/benches/held_code.inc"
 
 * pulses
 * The overload pulses lead the strobes at 150, 550 and 950 ns by lead (35 ns),

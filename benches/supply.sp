@@ -2,7 +2,6 @@ supply: threshold shift under a 20 mV supply disturbance near the strobe, vdd th
 .include "circuits/rx_channel.spice"
 .param start_delay=0 disturbance=20m logic_capacitance=0.4p
 .csparam disturbance={disturbance}
-.option num_threads=1
 .include "$ROOT/benches/step_grid.inc"
 
 * board supply and package
@@ -27,33 +26,7 @@ lpackage package vdd 1n
 iref board iref 10u
 rref board iref 100meg
 
-* clock
-vclk clk_source 0 pulse(0 {vdd} {start_delay + 49.5n} 1n 1n 49n 100n)
-rclk clk_source clk 50
-
-* photodiode
-cpd pd 0 1.5p
-bdark pd 0 i=1n*pow(2, (temper - 27) / 10)
-
-* static logic inputs, trim code 32 on the threshold tap
-* The bench tests the supply path, not the search, so it holds the code through
-* the switch drivers. After calibration the decision uses the threshold tap,
-* and code 32 leaves the threshold within the offset before trim (0.27 uA at
-* most over the corners) of the calibrated one.
-vt0 trim_in0 0 0
-vt1 trim_in1 0 0
-vt2 trim_in2 0 0
-vt3 trim_in3 0 0
-vt4 trim_in4 0 0
-vt5 trim_in5 0 {vdd}
-vhalf half_in 0 0
-vsel sel_in 0 {vdd}
-
-xdut vdd 0 iref pd clk clk_logic dec_logic trim_in0 trim_in1 trim_in2 trim_in3 trim_in4 trim_in5 half_in sel_in rx_channel
-
-* logic inputs
-cclock_bridge clk_logic 0 10f
-cdecision_bridge dec_logic 0 10f
+.include "$ROOT/benches/held_code.inc"
 
 * logic supply current
 * rx_cal draws nothing from vdd in simulation. The routed block's power report
