@@ -616,7 +616,7 @@ The benches now do only what their cases need.
 
 * The supply filter's capacitors are one instance of the kit's nfet_01v8 with m=64. Their
   mismatch does not matter, and the channel bench at tt went from 144 to 106 CPU seconds with the
-  same figures. The kit's mult parameter on that device only scales its mismatch (a test deck
+  same figures (signoff sim of channel, tia extracted). The kit's mult parameter on that device only scales its mismatch (a test deck
   drew a quarter of the current with mult=4 against m=4), and the kit's res_high_po subcircuits
   reject m, so the filter's ten resistor units stay separate. With 63 instances fewer the kit
   draws its mismatch in another order, so the ten fixed-seed samples of the offset rows are new
@@ -627,7 +627,8 @@ The benches now do only what their cases need.
   0.016 uA. A bench source adds a fixed charge to a capacitor after each strobe, up or down by
   det, and the deck checks every level against the decisions (search_ok). The run is 2.5 us.
   The figures move by less than a step of either grid: residual offset 0.081, 0.097 and 0.000 uA
-  against 0.08, 0.1 and 0.00 uA at tt, ss_cold and ff_hot, offset before trim within 0.6 nA. A
+  against 0.08, 0.1 and 0.00 uA at tt, ss_cold and ff_hot, offset before trim within 0.6 nA
+  (signoff sim of offset before and after, tia extracted). A
   second Icarus simulation in the same ngspice process, for a search in logic, stopped with "This
   VVP simulation has already run and can not be reused", because the d_cosim shim loads libvvp
   once a process, and whole_channel.inc fixes rx_cal's ports, so the search is a bench source.
@@ -637,7 +638,8 @@ The benches now do only what their cases need.
   and runs 1.29 us.
 * supply_rejection is a binding row, at most 10 uA/V at 30 MHz, so that 10 mV of ripple there
   moves the threshold by no more than the 0.1 uA of supply_threshold. The fault
-  supply_filter_bypassed now fails it on the ac bench (72.5 to 112.9 uA/V).
+  supply_filter_bypassed now fails it on the ac bench (72.5 to 112.9 uA/V, signoff run of supply
+  with --only faults, tia extracted).
 * trim_glitch toggles its bits every 140 ns from 40 ns, reads each level 120 to 135 ns after its
   edge, 44 ns past the settling limit, and runs 2.0 us. A new ac bench, dump_buffer, shows the
   dump buffer's loop and the drains' move between dump and pd, and the fault dump_at_vdd fails
@@ -747,26 +749,29 @@ Faults on the supply and overload benches
 
 With code 32 held on the threshold tap the supply bench reproduces the calibrated bench within
 about 1 nA at every lead (0.0535 uA at tt, 0.0496 uA at ss_cold, 0.0755 uA at ff_hot, against
-0.0531, 0.0499 and 0.0745 uA). The zero tap gave 0.0421 uA at ss_cold, so the tap matters and the
-threshold tap is the one held. The printed quiet_bounce_mv and bounce_mv come out 4 to 6 mV lower
-on the short bench at tt and ff_hot (16.9 against 13.0 mV at tt), with their lowest point at a
+0.0531, 0.0499 and 0.0745 uA; signoff sim of supply before and after, tia extracted). The zero tap
+gave 0.0421 uA at ss_cold (a hand run of the generated deck with sel low), so the tap matters and
+the threshold tap is the one held. The printed quiet_bounce_mv and bounce_mv come out 4 to 6 mV lower
+on the short bench at tt and ff_hot (13.0 against 16.9 mV at tt), with their lowest point at a
 falling clock edge where the step is not bounded. The cause was not found, and no row reads them.
 
 The short overload bench takes the dark level once, before the first pulse, because a window
 before the second and third pulses would begin 10 ns after the preceding 2 uA pulse. The recovery
 times equal those of the calibrating bench within 0.07 ns (41.4, 66.0 and 51.3 ns at tt, ss_cold
-and ff_hot). Without calibration the threshold sits at 1 uA plus the offset before trim, and a
+and ff_hot; signoff sim of overload before and after, tia extracted). Without calibration the threshold sits at 1 uA plus the offset before trim, and a
 dark strobe leaves out 6.7 mV (ff_hot) to 11.6 mV (ss_cold) below the threshold tap, against 9.0
 to 11.3 mV after calibration. With the clamp left out, the dark strobe after the 200 uA pulse
 decides 1 at tt and ff_hot (37.6 mV above the tap at ff_hot), and recovery stretches to 144, 189
-and 73 ns at ss_cold, ss_hot and ff_cold.
+and 73 ns at ss_cold, ss_hot and ff_cold (signoff run of threshold with --only faults, tia
+extracted).
 
 Glitch charge and the time step
 -------------------------------
 
 Bounding the step only around each DAC edge (0.2 ns breakpoints from 1 ns before to 9 or 40 ns
 after, 1 ns elsewhere) cut trim_glitch to a third of its CPU but moved the per-bit glitches by up
-to 0.3 fC (worst 1.97 against 1.65 fC at ss_cold), and so did a uniform 0.2 ns step. With no
+to 0.3 fC (worst 1.97 against 1.65 fC at ss_cold), and so did a uniform 0.2 ns step (scratch
+copies of trim_glitch, tia extracted). With no
 bound the worst read 4.25 fC. The bench keeps its 0.1 ns step over the whole run. Finer steps
 show that the 0.1 ns figures themselves carry a few tenths of a fC of step error: bit 5 turning
 off reads 1.94 fC at 0.1 ns and 1.66 to 1.75 fC at 0.02 to 0.005 ns, and turning on -0.38
