@@ -376,7 +376,9 @@ co-simulated logic's events. That the grid is the cause is a guess that fits, no
 offset reference runs were also killed for memory, because the offset bench saved every node at 1.1
 million time points (about 10 GB each). The bench now saves the nodes that it measures.
 ``make reference`` now asks for 4.9993 ps, and its runs of both benches at tt and ff_hot went
-through (design review, J1).
+through (design review, J1). The first run of the changed script stopped at once with a shell
+syntax error, because an apostrophe in a comment inside its single-quoted awk program ended the
+quote. The comment was reworded.
 
 Latch buffers after the step bound
 ----------------------------------
@@ -645,7 +647,8 @@ The benches now do only what their cases need.
   dump buffer's loop and the drains' move between dump and pd, and the fault dump_at_vdd fails
   its dump_level row instead of the glitch row.
 * The configurations run side by side with cores by their work, and GNU time prints each one's
-  wall and CPU time.
+  wall and CPU time. The first sum named a variable system, which is a function in mawk, so
+  the line failed to parse; it is now sys.
 
 CPU seconds of one run at tt (signoff sim, tia extracted), each measured while other runs shared
 the machine, so that a row compares better within itself than with another row:
